@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------------
+# Makefile                 Imsep library build and checks
+# ----------------------------------------------------------------------------
+
+CELLS    := imsep_cwsp_1 imsep_cwsp_2
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SITE     := CoreSite
+JOBS     := $(shell nproc)
+STAGE    := bash scripts/stage.sh
+SUBMAKE  := $(MAKE) --no-print-directory
+
+PINS_imsep_cwsp_1 := A:input AD:input Y:tristate
+PINS_imsep_cwsp_2 := A:input AD:input Y:tristate
+
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+DRAWING   := $(wildcard imsep/*.py imsep/layout/*.py) spec/template.toml
+
+.PHONY: library venv gds lef extract signoff pytest test study-flexcell probe-strike clean
+.DELETE_ON_ERROR:
+
+# ----------------------------------------------------------------------------
+# Main job: every cell and its views
+# ----------------------------------------------------------------------------
+
+library: gds lef
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml scripts/setup.sh
+	$(STAGE) setup bash scripts/setup.sh
+
+gds: venv
+	$(STAGE) gds $(SUBMAKE) $(GDS)
+
+build/gds/%.gds: cells/%/layout.py $(DRAWING) $(VENV)/.installed
+	@mkdir -p $(@D)
+	PYTHONPATH=. $(PYTHON) $< $@
+
+lef: gds
+	$(STAGE) lef $(SUBMAKE) $(LEF)
+
+build/lef/%.lef: build/gds/%.gds imsep/layout/lef.tcl
+	@mkdir -p $(@D)
+	CELL=$* GDS=$< LEF=$@ SITE=$(SITE) PINS="$(PINS_$*)" \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) imsep/layout/lef.tcl > build/lef/$*.out 2>&1 || \
+	    { cat build/lef/$*.out; exit 1; }
+	test -s $@
+
+extract: gds
+	$(STAGE) extract signoff extract -j $(JOBS) signoff/imsep.toml
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+pytest: venv
+	$(STAGE) pytest $(PYTHON) -m pytest -q
+
+signoff: library
+	$(STAGE) signoff signoff run signoff/imsep.toml
+
+test: pytest signoff
+
+# ----------------------------------------------------------------------------
+# Probes and studies, outside CI
+# ----------------------------------------------------------------------------
+
+probe-strike: extract venv
+	$(PYTHON) probes/strike/run.py
+
+study-flexcell:
+	bash studies/flexcell/run.sh
+
+clean:
+	rm -rf build

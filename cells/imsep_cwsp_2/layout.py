@@ -1,0 +1,13 @@
+# ----------------------------------------------------------------------------
+# layout.py                imsep_cwsp_2 layout
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+from imsep.layout.cwsp import CwspCell, Sizing
+
+SIZING = Sizing(pmos_fingers=14, nmos_fingers=12, pmos_finger_um=1.145, nmos_finger_um=0.67)
+
+if __name__ == "__main__":
+    CwspCell("imsep_cwsp_2", SIZING).draw().write(Path(sys.argv[1]))

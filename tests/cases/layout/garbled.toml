@@ -1,0 +1,3 @@
+[row]
+height_um = 3.78
+site = "CoreSite

@@ -1,0 +1,218 @@
+# ----------------------------------------------------------------------------
+# test_cwsp.py             CWSP cell drawing and sizing tests
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from imsep.layout import layers
+from imsep.layout.canvas import LayoutError, nm
+from imsep.layout.cwsp import CwspCell, Sizing
+
+# Width in um, then total gate width in um of each series device
+CELLS = {
+    "imsep_cwsp_1": {"width": 8.64,  "pmos": 8.015, "nmos": 4.02},
+    "imsep_cwsp_2": {"width": 15.36, "pmos": 16.03, "nmos": 8.04},
+}
+HEIGHT  = 3.78
+SIGNALS = ("A", "AD", "Y")
+PINS    = ("A", "AD", "VDD", "VSS", "Y")
+STEP_NM = 5
+
+BASE = Sizing(pmos_fingers=7, nmos_fingers=6, pmos_finger_um=1.145, nmos_finger_um=0.67)
+
+
+# ----------------------------------------------------------------------------
+# Drawn cells, read back from GDS
+# ----------------------------------------------------------------------------
+
+class Drawn:
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.cell = self.layout.top_cell()
+
+    def region(self, spec) -> db.Region:
+        index = self.layout.find_layer(*spec)
+        assert index is not None, f"no shapes on {spec}"
+        return db.Region(self.cell.begin_shapes_rec(index))
+
+    def labels(self) -> dict[str, list[db.Point]]:
+        found = {}
+        index = self.layout.find_layer(*layers.METAL1_LBL)
+        assert index is not None
+        for shape in self.cell.shapes(index).each():
+            text = shape.text
+            found.setdefault(text.string, []).append(db.Point(text.x, text.y))
+        return found
+
+    def pin(self, name: str) -> db.Box:
+        point = self.labels()[name][0]
+        boxes = [polygon.bbox() for polygon in self.region(layers.METAL1_PIN).each()
+                 if polygon.is_box() and polygon.bbox().contains(point)]
+        assert len(boxes) == 1, f"label {name} lies on {len(boxes)} pin shapes"
+        return boxes[0]
+
+
+@pytest.fixture(scope="module", params=sorted(CELLS))
+def drawn(request, root, kit, tmp_path_factory):
+    name = request.param
+    path = tmp_path_factory.mktemp(name) / f"{name}.gds"
+    subprocess.run([sys.executable, str(root / "cells" / name / "layout.py"), str(path)],
+                   cwd=root, env={**os.environ, "PYTHONPATH": str(root)},
+                   check=True, timeout=60)
+    return name, Drawn(path)
+
+
+# ----------------------------------------------------------------------------
+# Outline and boundary
+# ----------------------------------------------------------------------------
+
+def test_outline(drawn):
+    name, cell = drawn
+    width = CELLS[name]["width"]
+    assert cell.cell.name == name
+    assert nm(width) % 480 == 0
+    assert [polygon.bbox() for polygon in cell.region(layers.BOUNDARY).each()] == \
+        [db.Box(0, 0, nm(width), nm(HEIGHT))]
+
+
+# Wells and implants overhang the sides by design; everything else must stay
+# inside the boundary in x, or abutted cells would touch.
+def test_inside_sides(drawn):
+    name, cell = drawn
+    width = nm(CELLS[name]["width"])
+    for spec in (layers.ACTIV, layers.GATPOLY, layers.CONT, layers.METAL1,
+                 layers.METAL1_PIN):
+        box = cell.region(spec).bbox()
+        assert 0 <= box.left and box.right <= width, spec
+    metal = cell.region(layers.METAL1).bbox()
+    assert (metal.left, metal.right) == (0, width)
+
+
+# ----------------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------------
+
+def test_pin_labels(drawn):
+    _, cell = drawn
+    labels = cell.labels()
+    assert sorted(labels) == sorted(PINS)
+    assert all(len(points) == 1 for points in labels.values())
+
+
+def test_pins_on_metal1(drawn):
+    _, cell = drawn
+    metal = cell.region(layers.METAL1)
+    for name in PINS:
+        pin = db.Region(cell.pin(name))
+        assert (pin - metal).is_empty(), name
+
+
+def test_rail_pins(drawn, template):
+    name, cell = drawn
+    width, half = nm(CELLS[name]["width"]), nm(template.rail_width / 2)
+    for y, net in template.rails:
+        assert cell.pin(net) == db.Box(0, nm(y) - half, width, nm(y) + half)
+
+
+def test_signal_pins_on_tracks(drawn, template, rules):
+    _, cell = drawn
+    half_x = nm(rules["V1_a"] / 2 + rules["V1_c1"])
+    half_y = nm(rules["V1_a"] / 2 + rules["V1_c"])
+    for name in SIGNALS:
+        point = cell.labels()[name][0]
+        assert point.x % nm(template.track_x) == 0, name
+        assert point.y % nm(template.track_y) == 0, name
+        landing = db.Box(point.x - half_x, point.y - half_y,
+                         point.x + half_x, point.y + half_y)
+        assert landing.inside(cell.pin(name)), name
+
+
+def test_pins_not_shorted(drawn):
+    _, cell = drawn
+    metal = list(cell.region(layers.METAL1).merged().each())
+    owners = set()
+    for name, points in cell.labels().items():
+        hits = [index for index, polygon in enumerate(metal) if polygon.inside(points[0])]
+        assert len(hits) == 1, name
+        owners.add(hits[0])
+    assert len(owners) == len(PINS)
+
+
+# ----------------------------------------------------------------------------
+# Gate width per series device
+# ----------------------------------------------------------------------------
+
+def gate_widths(cell, pin: str) -> dict[str, list[int]]:
+    """Channel widths in nm of the gates driven from the pin's poly."""
+    poly = cell.region(layers.GATPOLY).merged()
+    cuts = cell.region(layers.CONT).interacting(db.Region(cell.pin(pin)))
+    driven = poly.interacting(cuts)
+    assert driven.count() == 1, pin
+
+    channels = driven & cell.region(layers.ACTIV)
+    nwell = cell.region(layers.NWELL)
+    widths = {}
+    for kind, found in (("pmos", channels.interacting(nwell)),
+                        ("nmos", channels.not_interacting(nwell))):
+        assert all(channel.is_box() for channel in found.each())
+        assert all(channel.bbox().width() == 130 for channel in found.each())
+        widths[kind] = [channel.bbox().height() for channel in found.each()]
+    return widths
+
+
+@pytest.mark.parametrize("pin", ["A", "AD"])
+def test_gate_width(drawn, pin):
+    name, cell = drawn
+    for kind, widths in gate_widths(cell, pin).items():
+        assert widths, kind
+        expected = nm(CELLS[name][kind])
+        assert abs(sum(widths) - expected) <= STEP_NM * len(widths), (kind, sum(widths))
+
+
+def test_inputs_apart(drawn):
+    _, cell = drawn
+    poly = cell.region(layers.GATPOLY).merged()
+    assert poly.count() == 2
+
+
+# ----------------------------------------------------------------------------
+# Sizing limits
+# ----------------------------------------------------------------------------
+
+def sized(**change) -> Sizing:
+    return dataclasses.replace(BASE, **change)
+
+
+@pytest.mark.parametrize("change", [
+    {"pmos_finger_um": 0.64},
+    {"pmos_finger_um": 1.24},
+    {"nmos_finger_um": 0.64},
+    {"nmos_finger_um": 0.96},
+    {"pmos_fingers": 3, "nmos_fingers": 3},
+    {"pmos_fingers": 3, "nmos_fingers": 1},
+], ids=["p-short", "p-tall", "n-short", "n-tall", "3-3", "3-1"])
+def test_sizing_fits(template, rules, change):
+    canvas = CwspCell("fits", sized(**change), template, rules).draw()
+    assert nm(canvas.width) % nm(template.site_width) == 0
+
+
+@pytest.mark.parametrize("change", [
+    {"pmos_finger_um": 0.635},
+    {"pmos_finger_um": 1.245},
+    {"nmos_finger_um": 0.635},
+    {"nmos_finger_um": 0.965},
+    {"pmos_fingers": 3, "nmos_fingers": 4},
+    {"pmos_fingers": 3, "nmos_fingers": 0},
+    {"pmos_fingers": 1, "nmos_fingers": 1},
+    {"pmos_fingers": 2, "nmos_fingers": 2},
+], ids=["p-short", "p-tall", "n-short", "n-tall", "3-4", "3-0", "1-1", "2-2"])
+def test_sizing_refused(template, rules, change):
+    with pytest.raises(LayoutError):
+        CwspCell("refused", sized(**change), template, rules).draw()

@@ -1,0 +1,60 @@
+# Imsep
+
+Imsep is a set of single-event-transient (SET) tolerant standard cells for the IHP SG13G2 process, with the checks that prove their hardening. The cells follow the code word state preserving (CWSP) scheme of the thesis *A Delay-Efficient Radiation-Hard Digital Design Approach Using Code Word State Preserving (CWSP) Elements*, plus a triplicated flip-flop with a majority voter. The kit's own DRC and LVS decks judge manufacturability. Imsep adds what hardening needs: separation of redundant drains, guard rings and taps, double-height structure, redundancy of copies and the charge that each node tolerates.
+
+## 1. Cells
+
+Every cell is drawn by the project's own generator, on the kit's `CoreSite` (0.48 x 3.78 um), so that it abuts the kit's cells. Devices are `sg13_lv_nmos` and `sg13_lv_pmos` at 1.2 V. The cells drawn so far are listed in the following table.
+
+| Cell           | Pins      | Function                                   | Size (um)    | Area (um2) | W per series PMOS, NMOS (um) |
+|----------------|-----------|--------------------------------------------|--------------|------------|------------------------------|
+| imsep_cwsp_1   | A, AD, Y  | Y = !A when A = AD, otherwise Y floats     | 8.64 x 3.78  | 32.66      | 8.015, 4.02                  |
+| imsep_cwsp_2   | A, AD, Y  | as imsep_cwsp_1, twice every width         | 15.36 x 3.78 | 58.06      | 16.03, 8.04                  |
+
+The rest of the plan's cells (delay cell, recompute flip-flop, equivalence checker, voters, triplicated flip-flop, delay ladder, fill and tap) are not drawn yet. Each stands as a row in `signoff/pending`. The notes of each cell (`cells/NAME/notes.md`) give its design, its sizes and its measurements.
+
+## 2. Build and test
+
+Two commands do all the set-up on a fresh machine. The first builds the library, which is every cell's layout and LEF abstract from source. The second builds the library too, runs the project's tests and then runs the sign-off whole.
+
+    bash scripts/setup.sh && make library
+    bash scripts/setup.sh && make test
+
+`scripts/setup.sh` installs the Debian packages it needs (`make`, `patch`, `coreutils`) when they are missing and makes a venv in `.venv` with `pip install -e .[test]`. CI runs `.ci/run`, which calls the second command and prints the time of each stage and the open items.
+
+## 3. Tools
+
+The project needs these tools on PATH, with the kit at `$PDK_ROOT/ihp-sg13g2`.
+
+| Tool      | Used for                                                       |
+|-----------|----------------------------------------------------------------|
+| `signoff` | the project's sign-off: kit DRC, abutment, LVS, extraction, LEF, originality, Liberty, specification rows and faults |
+| KLayout   | the `klayout.db` Python module draws the layouts (from PyPI, in the venv) |
+| Magic     | LEF abstracts (`lef write`) from the GDS                       |
+| ngspice   | strike probes and, later, characterisation                     |
+| Python 3.11 | the `imsep` package and pytest                               |
+
+`signoff run signoff/imsep.toml` is the sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything which failed stands in `signoff/pending`, the one list of open items, which also names every part of the plan not built yet.
+
+## 4. Layout generator
+
+The cells are drawn with `klayout.db`, from the template in `spec/template.toml` and the kit's rule values in `sg13g2_tech_default.json` of the kit's KLayout DRC deck. No kit cell is read into a layout. PDKMaster with c4m-flexcell was the first choice, but its inverter on the kit's 3.78 um row violated 13 rule classes of the kit's DRC deck, while its own 5.31 um row was clean (`studies/flexcell/`, run by `make study-flexcell`, not part of CI). A cell on another row height would not abut the kit's cells, and no rule may be loosened, so `klayout.db` serves in place of PDKMaster.
+
+## 5. Repository
+
+The folders are listed in the following table.
+
+| Folder          | Contents                                                   |
+|-----------------|------------------------------------------------------------|
+| cells/NAME/     | layout script, schematic, Verilog model and notes          |
+| imsep/layout/   | drawing primitives and the Magic LEF script                |
+| imsep/strike/   | strike charge, current waveform and the strike probe       |
+| spec/           | locked template and hardening limits                       |
+| signoff/        | sign-off configuration, locked limits and open items       |
+| lef/            | committed LEF abstracts, equal to the build's              |
+| probes/, reports/ | strike probe and its short report                        |
+| studies/        | the flexcell study                                         |
+| tests/          | pytest, cases/ and faults/                                 |
+| docs/, doc/     | review tables                                              |
+
+Files under `spec/` and `signoff/imsep.limits.toml` are the locked specification and are never edited here.

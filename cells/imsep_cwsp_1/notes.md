@@ -1,0 +1,43 @@
+# imsep_cwsp_1
+
+imsep_cwsp_1 is the inverter-type CWSP element at drive 1, with half of every width of imsep_cwsp_2. The pull-up is a PMOS gated by A in series with a PMOS gated by AD, and the pull-down is an NMOS gated by AD in series with an NMOS gated by A. When A and AD agree, Y is driven to !A. When they differ, both stacks are off and Y keeps its charge.
+
+## 1. Use
+
+imsep_cwsp_1 must never drive CW of a protected flip-flop assembly. Its driven Y does not hold the design charge of 207.2 fC at ss (Section 4), and a lighter load than the assembly's only deepens the dip. A strike on CW at CLK_DEL would then give a false mismatch, and the recompute flip-flop could load the wrong value. Only imsep_cwsp_2 drives CW. The block places its one imsep_cwsp_1 instance outside every protected assembly, where the `cwsp_hold_1` row is its own figure.
+
+## 2. Pins
+
+The pins are listed in the following table.
+
+| Pin | Direction         | Function                        |
+|-----|-------------------|---------------------------------|
+| A   | input             | data, gates the outer devices   |
+| AD  | input             | delayed data, gates the devices at Y |
+| Y   | output, tristate  | !A when A = AD, otherwise held  |
+| VDD | power             | Metal1 rail at y = 3.78 um      |
+| VSS | ground            | Metal1 rail at y = 0            |
+
+## 3. Devices and layout
+
+The sizes are given in the following table. The channel length is 0.13 um throughout.
+
+| Device       | Gate | Fingers | Finger W (um) | Total W (um) |
+|--------------|------|---------|---------------|--------------|
+| XP0, outer   | A    | 7       | 1.145         | 8.015        |
+| XP1, at Y    | AD   | 7       | 1.145         | 8.015        |
+| XN1, at Y    | AD   | 6       | 0.67          | 4.02         |
+| XN0, outer   | A    | 6       | 0.67          | 4.02         |
+
+The cell is 8.64 x 3.78 um (18 CoreSite sites, 32.66 um2). It is drawn by the same generator as imsep_cwsp_2 (`imsep.layout.cwsp`), with the A-gated fingers left, the AD-gated fingers right and Via1 landings of A, AD and Y on routing tracks. The schematic is written by hand, and the LEF is written by Magic's `lef write -nomaster` from the GDS, which passes `signoff`'s `lef` check. The kit's `sg13g2_einvn_8` has 8.96 um per series PMOS and 5.92 um per series NMOS in 39.92 um2.
+
+## 4. Strike probe
+
+The driven Y was struck at ss on the extracted netlist with the double-exponential current of the specification and no load beyond the extracted wiring. The figures are given in the following table. They were made by `probes/strike/run.py --jobs 2` on 2026-12-22 at 15:55:01 UTC, and `reports/probe_strike.md` gives the run in full.
+
+| Corner            | Y held | Struck drain | V(Y) under 207.2 fC (V) | Critical charge (fC) |
+|-------------------|--------|--------------|-------------------------|----------------------|
+| ss, 1.08 V, 125 C | high   | n+           | min -0.631              | 130.2 to 134.2       |
+| ss, 1.08 V, 125 C | low    | p+           | max 1.664               | 134.2 to 138.2       |
+
+Y is upset in both states. The extremes lie past the rails because the strike source is ideal and keeps its current while the struck junction conducts, so they only show the upset. The least critical charge, about 130 fC, is 37% short of 207.2 fC. The stack holds 0.398 mA at VDD/2 against the strike peak of 0.653 mA, which bounds the critical charge from below at 126.4 fC.
