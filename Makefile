@@ -31,7 +31,7 @@ library: gds lef
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml scripts/setup.sh
-	$(STAGE) setup bash scripts/setup.sh
+	bash scripts/setup.sh
 
 gds: venv
 	$(STAGE) gds $(SUBMAKE) $(GDS)

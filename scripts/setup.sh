@@ -5,6 +5,11 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
+# Log this stage's time like the others
+if [ -z "${IMSEP_SETUP_TIMED:-}" ]; then
+    IMSEP_SETUP_TIMED=1 exec bash scripts/stage.sh setup bash scripts/setup.sh
+fi
+
 # Debian packages
 missing=()
 for tool in make patch stdbuf; do
