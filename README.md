@@ -11,7 +11,7 @@ Every cell is drawn by the project's own generator, on the kit's `CoreSite` (0.4
 | imsep_cwsp_1   | A, AD, Y  | Y = !A when A = AD, otherwise Y floats     | 8.64 x 3.78  | 32.66      | 8.015, 4.02                  |
 | imsep_cwsp_2   | A, AD, Y  | as imsep_cwsp_1, twice every width         | 15.36 x 3.78 | 58.06      | 16.03, 8.04                  |
 
-The rest of the plan's cells (delay cell, recompute flip-flop, equivalence checker, voters, triplicated flip-flop, delay ladder, fill and tap) are not drawn yet. Each stands as a row in `signoff/pending`. The notes of each cell (`cells/NAME/notes.md`) give its design, its sizes and its measurements.
+The sizes and areas are the `lef` and `area_um2` figures of `signoff run` in the CI run of commit b566b9f on 2026-12-22. The rest of the plan's cells (delay cell, recompute flip-flop, equivalence checker, voters, triplicated flip-flop, delay ladder, fill and tap) are not drawn yet. Each stands as a row in `signoff/pending`. The notes of each cell (`cells/NAME/notes.md`) give its design, its sizes and its measurements.
 
 ## 2. Build and test
 
