@@ -28,6 +28,6 @@ The cases that held are listed in the following table.
 |     | design charge, and a lighter load   | (Y high), against 207.2 fC, while| and in the block's description.  |
 |     | makes the dip deeper.               | ``imsep_cwsp_2`` holds up to     | The block check that no          |
 |     |                                     | about 258 fC. The probe run of   | ``imsep_cwsp_1`` reaches a CW    |
-|     |                                     | 2026-12-22 15:55:01 UTC is given | pin is the open item             |
+|     |                                     | 2026-12-22 15:58:58 UTC is given | pin is the open item             |
 |     |                                     | in the strike probe report.      | ``plan:review:cwsp_1_on_cw``.    |
 +-----+-------------------------------------+----------------------------------+----------------------------------+

@@ -108,12 +108,12 @@ are kept in build/probe-strike/.
 
 | Item | Value |
 |---|---|
-| Date and time (UTC) | 2026-12-22 15:55:01 |
-| Command | `.venv/bin/python probes/strike/run.py --jobs 2` |
-| Git state | no commit yet, uncommitted changes |
+| Date and time (UTC) | 2026-12-22 15:58:58 |
+| Command | `.venv/bin/python probes/strike/run.py` |
+| Git state | 05eb1eb |
 | ngspice | ngspice-45 |
 | nproc | 8 |
-| Workers | 2 |
-| Wall time | 21.3 s |
+| Workers | 8 |
+| Wall time | 7.7 s |
 | `build/extracted/imsep_cwsp_1.spice` sha256 | b3cab81af610 |
 | `build/extracted/imsep_cwsp_2.spice` sha256 | c00c3416d5fc |

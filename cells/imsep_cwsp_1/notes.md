@@ -33,7 +33,7 @@ The cell is 8.64 x 3.78 um (18 CoreSite sites, 32.66 um2). It is drawn by the sa
 
 ## 4. Strike probe
 
-The driven Y was struck at ss on the extracted netlist with the double-exponential current of the specification and no load beyond the extracted wiring. The figures are given in the following table. They were made by `probes/strike/run.py --jobs 2` on 2026-12-22 at 15:55:01 UTC, and `reports/probe_strike.md` gives the run in full.
+The driven Y was struck at ss on the extracted netlist with the double-exponential current of the specification and no load beyond the extracted wiring. The figures are given in the following table. They were made by `make probe-strike` at commit 05eb1eb on 2026-12-22 at 15:58:58 UTC, and `reports/probe_strike.md` gives the run in full.
 
 | Corner            | Y held | Struck drain | V(Y) under 207.2 fC (V) | Critical charge (fC) |
 |-------------------|--------|--------------|-------------------------|----------------------|
