@@ -1,33 +1,215 @@
-Design review: cases of the second review
-=========================================
+Design review
+=============
 
-The second review of the plan found the cases below by reading the plan and
-the specification. Each case entered here held for the plan. The table gives
-how each was shown and where it stands.
+Every case that a review of the plan found, and every case found since by a
+probe or a run, is kept in one table below. Rows R1 to R10 are the findings of
+the plan's first review, S1 and S2 those of its second review, and T1 to T5
+those of the review of the changes after the first cells (the plan's *Design
+review*, Sections 1 to 3). Rows H1 and on were found later in the project.
+
+Severity is set by what the case would break. A case is high where it lets a
+hardened cell or the block pass while a strike can still upset it, or where a
+check could never catch its fault. It is medium where it breaks the CI budget
+or a sign-off check without hiding an upset, and low where it only costs
+bookkeeping.
+
+A case is called covered only where the named test or run was carried out in
+full. Where nothing covers a case yet, the last column names its rows in
+``signoff/pending``.
 
 1. Cases
 --------
 
-The cases that held are listed in the following table.
+The cases are listed in the following table.
 
-+-----+-------------------------------------+----------------------------------+----------------------------------+
-| No. | Case                                | How it was shown                 | Where it stands                  |
-+=====+=====================================+==================================+==================================+
-| 1   | The three kit flip-flops that vote  | By reading only. The separation  | Not built yet. The block's       |
-|     | the block's control signal are      | deck finds a redundant group by  | description states the rule that |
-|     | outside ``block_separation``. They  | its named subcells, and kit      | the three instances form one     |
-|     | share nets, so the placer tends to  | flip-flops have none, so the     | group with same-polarity drains  |
-|     | abut them, and one strike can upset | row would pass with two copies   | at least 2.50 um apart, found in |
-|     | two copies and the vote.            | side by side. Neither the deck   | the placed design. The check is  |
-|     |                                     | nor the block exists, so nothing | the open item                    |
-|     |                                     | could be simulated.              | ``plan:review:voted_kit_flops``. |
-+-----+-------------------------------------+----------------------------------+----------------------------------+
-| 2   | ``imsep_cwsp_1`` was allowed to     | The strike probe on the          | The rule that only               |
-|     | drive CW where a lighter load       | extracted cell at ss upsets Y at | ``imsep_cwsp_2`` drives CW is in |
-|     | allows it, yet it cannot hold the   | about 130 fC in the weaker state | the notes of ``imsep_cwsp_1``    |
-|     | design charge, and a lighter load   | (Y high), against 207.2 fC, while| and in the block's description.  |
-|     | makes the dip deeper.               | ``imsep_cwsp_2`` holds up to     | The block check that no          |
-|     |                                     | about 258 fC. The probe run of   | ``imsep_cwsp_1`` reaches a CW    |
-|     |                                     | 2026-12-22 15:58:58 UTC is given | pin is the open item             |
-|     |                                     | in the strike probe report.      | ``plan:review:cwsp_1_on_cw``.    |
-+-----+-------------------------------------+----------------------------------+----------------------------------+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R1
+     - Guard rings could not be drawn. Full-width pSD over the PMOS bands
+       left no n+ for an ntap ring, so a clean ``imsep_tmrdff_1`` failed
+       ``ring_tmr`` or ``structure_tmrdff``. A ring taken as one polygon with
+       one hole failed once rail strips joined the copies.
+     - high
+     - NWell and pSD are fixed only in the 0.48 um edge zones, and the tap
+       strips span the full width. A ring is closed when each hole of the
+       merged tap Activ holds diffusion of one copy only.
+     - Not covered. The edge-zone bands are drawn in both CWSP cells, which
+       pass ``drc`` and ``abutment`` in ``signoff run signoff/imsep.toml`` of
+       ``.ci/run`` at 7e9ad39. Rings are not drawn yet. Open as
+       ``plan:cell:imsep_tmrdff_1``, ``plan:deck:guardring``,
+       ``plan:deck:structure`` and ``imsep:spec:ring_tmr``.
+   * - R2
+     - Decks that read nets from the kit's LVS comparison crashed on faults
+       that change devices. The kit deck compares MOS W exactly, so the W,
+       tap and ring faults gave a failed comparison, no figure and no catch.
+     - high
+     - One ``klayout.db`` extraction per cell with the kit deck's
+       connections, shared by every deck. Members of a redundant group are
+       named subcells, and copies are compared at the 1% tolerance.
+     - Not covered. Open as ``plan:deck:extraction`` and
+       ``plan:fault:copy_width``.
+   * - R3
+     - The wide-glitch fault could not fail. With AD held still, or fed
+       through a delay of up to 1.5 times the glitch, a glitch 10% wider than
+       the inverter's never overlaps on A and AD, so ``cwsp_hold`` passed.
+     - high
+     - Delta is the measured delay of ``imsep_dly_1``. The hold bench feeds
+       AD from A through it, and the fault injects 1.10 times that delay.
+     - Not covered. Open as ``plan:cell:imsep_dly_1``,
+       ``plan:bench:cwsp_hold``, ``plan:fault:wide_glitch_1`` and
+       ``plan:fault:wide_glitch_2``.
+   * - R4
+     - DFF1 reset to 1 made a recompute after reset. With RESET_B released
+       between CLK and CLK_DEL, the checker compared the reset Q with CW and
+       EQGLB fell.
+     - medium
+     - DFF1 resets to 0, so EQGLB_F forces EQ to 1 at the first CLK_DEL. The
+       checker's own reset still sets EQ to 1.
+     - Not covered. Open as ``plan:block:reset_bench``.
+   * - R5
+     - The routed block used neither ``imsep_cwsp_1`` nor ``imsep_maj3_1``,
+       so ``routed`` would fail on every run.
+     - medium
+     - The block places one instance of each, and its report names the
+       instance that covers each cell.
+     - Not covered. Open as ``imsep:routed:run``.
+   * - R6
+     - ``cw_strike`` (at least 207.2 fC at tt and ss) could not be met by an
+       element that merely doubles a small drive. At ss, 12 um per series
+       PMOS dipped to 0.47 V under 207 fC.
+     - high
+     - ``imsep_cwsp_2`` has 16.03 um per series PMOS and 8.04 um per series
+       NMOS, and ``imsep_cwsp_1`` half of each.
+     - Not covered by its row, which is open as ``imsep:spec:cw_strike`` and
+       ``plan:bench:cw_strike``. The probe ``make probe-strike`` at 05eb1eb
+       held Y of the extracted ``imsep_cwsp_2`` up to 257.8 fC at ss.
+   * - R7
+     - The strike campaign ran twice, as a make target and as sign-off
+       benches, about 2 hours on 2 cores by estimate.
+     - medium
+     - The strike benches run once, inside ``signoff run``, and the reports
+       are written from its ``report.json``. Each bisection runs in one
+       ngspice process in 8 geometric steps.
+     - Not covered. Open as ``plan:bench:qcrit`` and ``plan:report:strike``.
+   * - R8
+     - Characterisation on the kit's 7 x 7 grids with 10-step bisections
+       came to about 20,000 runs, about 85 minutes on 2 cores by estimate.
+     - medium
+     - Grids of 5 x 5 for delay and slew, 3 x 3 for constraints, 8-step
+       bisection in one process, and a budget of 8,000 runs for both
+       corners.
+     - Not covered. Open as ``plan:build:characterise``.
+   * - R9
+     - STA timed rdff Q to the checker's Q pin against the next CLK_DEL
+       edge, so repair would pad it by about 0.8 ns and the checker would
+       compare the old Q.
+     - high
+     - The path is a same-edge path (``set_multicycle_path -setup 0`` with
+       its reason), the protection path is kept from repair, and padding
+       goes only to the Dmin bound on rdff D.
+     - Not covered. Open as ``plan:block:rtl``.
+   * - R10
+     - KLayout runs took about half of the CI hour: four decks each running
+       the kit's LVS, once per corner, twice over.
+     - medium
+     - One extraction a cell, shared by the decks, with ``no_corners``, run
+       only inside ``signoff run``.
+     - Not covered. Open as ``plan:deck:extraction``.
+   * - S1
+     - The three kit flip-flops that vote the block's control signal were
+       outside ``block_separation``. They share nets, so the placer pulls
+       them together, and the deck finds groups only by named subcells,
+       which kit flip-flops lack. The row passed with two copies abutted.
+     - high
+     - The block deck finds the group by tracing the voter's inputs to their
+       drivers in the routed design, and placement keeps their
+       same-polarity drains at least 2.50 um apart. ``block/README.md``
+       states the rule.
+     - Not covered. Open as ``plan:review:voted_kit_flops`` and
+       ``imsep:spec:block_separation``.
+   * - S2
+     - ``imsep_cwsp_1`` was allowed to drive CW, yet it is upset below the
+       design charge at ss, and a lighter load deepens the dip.
+     - high
+     - Only ``imsep_cwsp_2`` drives CW, and the block places its one
+       ``imsep_cwsp_1`` outside every protected assembly. The notes of both
+       cells and ``block/README.md`` state the rule.
+     - The probe ``make probe-strike`` at 05eb1eb upset Y of the extracted
+       ``imsep_cwsp_1`` at 130.2 to 134.2 fC at ss. The block check is open
+       as ``plan:review:cwsp_1_on_cw``, and the critical charge bench as
+       ``plan:bench:qcrit``.
+   * - T1
+     - One delta stood for three figures. With a rise delay of 520 ps and a
+       fall delay of 470 ps, a hold glitch of the greater delay overlaps by
+       50 ps in one state, so the clean run is nearly the fault, and the
+       lesser delay makes the fault miss the other state. The delta bench
+       also drove ``imsep_dly_1`` without the A pin load of about 50 fF.
+     - high
+     - Cover takes the lesser delay and excess the greater. The hold bench
+       uses, in each held state, the delay of the glitch's leading edge, and
+       the fault 1.10 times that. Every delta bench drives ``imsep_dly_1``
+       from the assembly's P* inverter with its full load.
+     - Not covered. Open as ``plan:bench:delta``, ``plan:bench:cwsp_hold``,
+       ``imsep:spec:delta_cover`` and ``imsep:spec:delta_excess``.
+   * - T2
+     - Substituting ``imsep_tmrdff_1`` for a register that can't be padded
+       removed SET protection. Its copies share D, so a 428 ps glitch at
+       capture is latched by all three and passes the voter.
+     - high
+     - The substitution is dropped. A TMR register is reported as protected
+       against upsets in the flip-flop only.
+     - Not covered. Open as ``plan:block:report``.
+   * - T3
+     - The wide-glitch fault aimed only at ``cwsp_hold_1``. While that row is
+       a listed miss, the patched bench fails too, and the fault counts as
+       caught while it proves nothing about the element that drives CW.
+     - medium
+     - Two faults, one for each element's row. A fault whose row fails
+       unpatched is listed as unproven.
+     - Not covered. Open as ``plan:fault:wide_glitch_1`` and
+       ``plan:fault:wide_glitch_2``.
+   * - T4
+     - The three voted kit flip-flops in adjacent rows, or abutted, still
+       break 2.50 um. PMOS bands of rows that share VDD lie 0.36 um apart,
+       and a 13.92 um ``sg13g2_dfrbp_1`` overlaps its neighbour in x.
+     - high
+     - They are placed FIXED before global placement, at least two rows
+       apart or six empty sites apart in one row.
+     - Not covered. Open as ``plan:review:voted_kit_flops`` and
+       ``imsep:spec:block_separation``.
+   * - T5
+     - The CI budget had no row for installation or for the decks on the
+       routed block, and already added up to 60 minutes with its margin.
+     - low
+     - Rows for installation and block decks, paid from the strike and
+       margin rows, each timed by ``.ci/run``.
+     - Partly covered. ``.ci/run`` at 7e9ad39 on 2 cores printed the setup
+       stage at 7.0 s and a total of 28 s. The block decks are open as
+       ``plan:deck:blockdecks``.
+   * - H1
+     - ``imsep_cwsp_2`` does not hold Y through a glitch of width delta. A
+       probe on the extracted cell with 3 fF on Y gave droops of 34 to 36%
+       with Y high and 60 to 80% with Y low, and about 20% with no overlap
+       at all, against a limit of 10% of VDD. Charge sharing with the middle
+       node of the off stack and coupling from AD through the gates at Y
+       cause it.
+     - high
+     - None yet. The element must be changed at that cause (device order
+       and sizes at Y, middle-node capacitance, load on Y or a keeper) while
+       it still holds ``cw_strike``. The probe is recorded in the plan's
+       Section 3.1 and is not in the project.
+     - Not covered. Open as ``imsep:spec:cwsp_hold_1``,
+       ``imsep:spec:cwsp_hold_2`` and ``plan:bench:cwsp_hold``.
+
+The first review also asked for [[rebuilt]] pairs for the site LEF and the
+generated Verilog. The pair for the cell LEFs (``lef/*.lef`` against
+``build/lef/*.lef``) passes in ``signoff run`` of ``.ci/run`` at 7e9ad39. The
+site LEF and the generated Verilog are open as ``plan:view:imsep_dh`` and
+``plan:build:verilog_specify``.

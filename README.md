@@ -55,6 +55,6 @@ The folders are listed in the following table.
 | probes/, reports/ | strike probe and its short report                        |
 | studies/        | the flexcell study                                         |
 | tests/          | pytest, cases/ and faults/                                 |
-| docs/, doc/     | review tables                                              |
+| doc/            | design review table: each case, its fix and its coverage   |
 
 Files under `spec/` and `signoff/imsep.limits.toml` are the locked specification and are never edited here.
