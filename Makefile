@@ -19,14 +19,14 @@ LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DRAWING   := $(wildcard imsep/*.py imsep/layout/*.py) spec/template.toml
 
-.PHONY: library venv gds lef extract signoff pytest test study-flexcell probe-strike clean
+.PHONY: library venv gds lef extract lib verilog views signoff pytest test study-flexcell probe-strike clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
 # Main job: every cell and its views
 # ----------------------------------------------------------------------------
 
-library: gds lef
+library: gds lef lib verilog
 
 venv: $(VENV)/.installed
 
@@ -52,6 +52,18 @@ build/lef/%.lef: build/gds/%.gds imsep/layout/lef.tcl
 
 extract: gds
 	$(STAGE) extract signoff extract -j $(JOBS) signoff/imsep.toml
+
+lib: extract lef
+	$(STAGE) lib $(PYTHON) -m imsep.characterise --jobs $(JOBS)
+
+verilog: lib
+	$(STAGE) verilog $(PYTHON) -m imsep.verilog
+
+# Committed views from the build, after a change that moves them
+views:
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # ----------------------------------------------------------------------------
 # Checks

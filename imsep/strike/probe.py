@@ -3,13 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from imsep import spice
 from imsep.paths import ROOT, kit_root
 from imsep.strike.charge import StrikeSpec, exp_sources
 
@@ -202,32 +200,12 @@ def hold_deck(cell: str, point: Corner) -> str:
 # Running ngspice
 # ----------------------------------------------------------------------------
 
-def spiceinit(folder: Path) -> None:
-    osdi = sorted((kit_root() / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise ProbeError("the kit holds no OSDI models")
-    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def run(folder: Path, name: str, deck: str) -> str:
     """Run one deck in its own folder. Returns stdout followed by stderr."""
-    if shutil.which("ngspice") is None:
-        raise ProbeError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-
-    # stdout and stderr are kept apart because the progress lines on
-    # stderr can otherwise split a printed number.
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    text = done.stdout + "\n" + done.stderr
-    (folder / f"{name}.log").write_text(text)
-    if done.returncode != 0:
-        raise ProbeError(f"ngspice exit code {done.returncode}, see {folder / name}.log")
-    return text
+    try:
+        return spice.run(folder, name, deck)
+    except spice.SpiceError as error:
+        raise ProbeError(str(error)) from error
 
 
 # ----------------------------------------------------------------------------
@@ -235,13 +213,6 @@ def run(folder: Path, name: str, deck: str) -> str:
 # ----------------------------------------------------------------------------
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-ERROR = re.compile(
-    r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such (command|vector|variable)|is not available|is not a valid|undefined parameter|"
-    r"unable to open|could not find|cannot|can't|singular matrix|gmin stepping failed",
-    re.I)
-FAILED = re.compile(r"\bfailed\b", re.I)
 
 TAGS = {
     "DESIGN":  re.compile(rf"DESIGN Q ({NUMBER}) VEXT ({NUMBER})"),
@@ -262,11 +233,10 @@ def number(text: str) -> float:
 
 def tagged(text: str) -> dict[str, list[tuple[str, ...]]]:
     """Tagged lines of a log by tag. Any error line, failed measure or garbled tagged line raises."""
-    for line in text.splitlines():
-        if FAILED.search(line):
-            raise ProbeError(f"failed measure in ngspice output: {line.strip()}")
-        if ERROR.search(line):
-            raise ProbeError(f"ngspice error: {line.strip()}")
+    try:
+        spice.check(text)
+    except spice.SpiceError as error:
+        raise ProbeError(str(error)) from error
     found = {tag: [] for tag in TAGS}
     for line in text.splitlines():
         words = line.split()

@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------------
+# cwsp.py                  Runs and tables of the CWSP element
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from imsep.characterise import measure
+from imsep.characterise.config import Corner, Grid
+from imsep.characterise.decks import EDGE, RELEASE, Bench, Point
+from imsep.characterise.liberty import Cell, Pin, Power, Table, Timing
+from imsep.characterise.runner import Wave
+
+INPUTS  = ("A", "AD")
+OUTPUT  = "Y"
+EDGES   = ("rise", "fall")
+
+
+class CwspError(RuntimeError):
+    pass
+
+
+def other(pin: str) -> str:
+    return INPUTS[1 - INPUTS.index(pin)]
+
+
+def level(edge: str) -> int:
+    return int(edge == "rise")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def benches(cell: str, grid: Grid) -> list[Bench]:
+    """Every run of one cell at one corner.
+
+    enable: A and AD end equal, the output starts at the other rail. The
+    inputs walk there from both low, as the output then holds high and the
+    inner nodes carry the charge that this history leaves.
+    disable: the output is driven, one input moves so that A and AD differ.
+    toggle: the same move at a light load, for the input's own energy.
+    float: the output driven by a source while A and AD differ.
+    """
+    table = tuple(Point(slew, load) for slew in grid.slews for load in grid.loads)
+    light = tuple(Point(slew, grid.loads[grid.quick_load]) for slew in grid.slews)
+    found = []
+    for pin in INPUTS:
+        for edge in EDGES:
+            driven = 1 - level(edge)
+            found.append(Bench(f"{pin}_enable_{edge}", cell, {pin: level(edge), other(pin): 1 - level(edge)},
+                               pin, OUTPUT, table, pull=1 - level(edge), start={"A": 0, "AD": 0}))
+            found.append(Bench(f"{pin}_disable_{edge}", cell, {pin: driven, other(pin): driven},
+                               pin, OUTPUT, light, hold=grid.held_share))
+            start = 1 - level(edge)
+            found.append(Bench(f"{pin}_toggle_{edge}", cell, {pin: start, other(pin): start}, pin, OUTPUT, light))
+    for state in ((0, 1), (1, 0)):
+        for edge in EDGES:
+            levels = dict(zip(INPUTS, state)) | {OUTPUT: 1 - level(edge)}
+            found.append(Bench(f"float_{state[0]}{state[1]}_{edge}", cell, levels, OUTPUT, None,
+                               (Point(grid.slews[grid.quick_slew], 0.0),)))
+    return found
+
+
+def leakage_states() -> list[dict]:
+    states = [{"A": 0, "AD": 0}, {"A": 1, "AD": 1}]
+    states += [{"A": a, "AD": 1 - a, OUTPUT: held} for a in (0, 1) for held in (0, 1)]
+    return states
+
+
+# ----------------------------------------------------------------------------
+# Figures of one run
+# ----------------------------------------------------------------------------
+
+def moved(bench: Bench) -> str:
+    return "fall" if bench.levels[bench.moving] else "rise"
+
+
+def charge(wave: Wave, pin: str) -> float:
+    return measure.delivered(wave.time, wave[f"i(v{pin.lower()})"], start=RELEASE[1])
+
+
+def supply(wave: Wave, vdd: float) -> float:
+    return vdd * measure.delivered(wave.time, wave["i(vvdd)"], start=RELEASE[1])
+
+
+def enabled(bench: Bench, point: Point, wave: Wave, corner: Corner, grid: Grid) -> dict:
+    """Delay, slew and internal energy of an output edge that an input enables."""
+    edge = "rise" if bench.pull == 0 else "fall"
+    vdd, output = corner.vdd, wave[f"v({OUTPUT.lower()})"]
+    measure.settled(wave.time, output, vdd * level(edge), vdd)
+    energy = supply(wave, vdd) - (point.load * vdd ** 2 if edge == "rise" else 0.0)
+    return {"delay": measure.delay(wave.time, wave[f"v({bench.moving.lower()})"], output, vdd, moved(bench), edge, grid.delay_pct),
+            "slew": measure.slew(wave.time, output, vdd, edge, grid.slew_lower_pct, grid.slew_upper_pct),
+            "energy": energy}
+
+
+def disabled(bench: Bench, wave: Wave, corner: Corner, grid: Grid) -> dict:
+    """From the input's threshold to the release of the held output, and the current's fall time."""
+    source, current = wave[f"v({bench.moving.lower()})"], wave["i(vhold)"]
+    start = measure.crossing(wave.time, source, corner.vdd * grid.delay_pct / 100, moved(bench))
+    return {"delay": measure.released(wave.time, current, grid.released_pct, after=EDGE) - start,
+            "slew": measure.release_slew(wave.time, current, grid.slew_lower_pct, grid.slew_upper_pct, after=EDGE)}
+
+
+def toggled(bench: Bench, wave: Wave, corner: Corner) -> float:
+    """Supply energy of an input move that leaves the output standing."""
+    output = wave[f"v({OUTPUT.lower()})"]
+    start = output[wave.time <= EDGE][-1]
+    if (start > corner.vdd / 2) != (output[-1] > corner.vdd / 2):
+        raise CwspError(f"{OUTPUT} moves from {start:.3g} V to {output[-1]:.3g} V, past half the supply")
+    return supply(wave, corner.vdd)
+
+
+# ----------------------------------------------------------------------------
+# Cell model
+# ----------------------------------------------------------------------------
+
+def model(cell: str, area: float, runs: dict, leakage: list, corner: Corner, grid: Grid) -> Cell:
+    """runs maps each bench name to (bench, waves)."""
+    shape = (len(grid.slews), len(grid.loads))
+    slew_at, load_at = grid.quick_slew, grid.quick_load
+
+    def each(name, figure):
+        bench, waves = runs[name]
+        try:
+            return [figure(bench, point, wave) for point, wave in zip(bench.points, waves)]
+        except (measure.MeasureError, CwspError, KeyError) as error:
+            raise CwspError(f"{cell} at {corner.name}, {name}: {error}") from error
+
+    enables = {(pin, edge): each(f"{pin}_enable_{edge}", lambda b, p, w: enabled(b, p, w, corner, grid))
+               for pin in INPUTS for edge in EDGES}
+    output_pin = Pin(OUTPUT, "output", (), function="!A", three_state="A^AD")
+    pins = []
+    for pin in INPUTS:
+        timing = {}
+        for edge in EDGES:
+            figures = enables[pin, edge]
+            timing[f"cell_{edge}"] = Table(np.array([f["delay"] for f in figures]).reshape(shape))
+            timing[f"{edge}_transition"] = Table(np.array([f["slew"] for f in figures]).reshape(shape))
+        output_pin.timings.append(Timing(pin, "three_state_enable", "non_unate",
+                                         {key: timing[key] for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}))
+        output_pin.powers.append(Power(pin, *(Table(np.array([f["energy"] for f in enables[pin, edge]]).reshape(shape))
+                                              for edge in EDGES)))
+        releases = {edge: each(f"{pin}_disable_{edge}", lambda b, p, w: disabled(b, w, corner, grid)) for edge in EDGES}
+        output_pin.timings.append(Timing(pin, "three_state_disable", "non_unate", {
+            f"{form.format(edge)}": Table(np.array([f[kind] for f in releases[edge]]), loads=False)
+            for edge in EDGES for form, kind in (("cell_{}", "delay"), ("{}_transition", "slew"))}))
+
+        # Pin capacitance from the enabling and the disabling move of each edge
+        toggles = {edge: each(f"{pin}_toggle_{edge}", lambda b, p, w: (toggled(b, w, corner), charge(w, b.moving)))
+                   for edge in EDGES}
+        caps = {}
+        for edge in EDGES:
+            bench, waves = runs[f"{pin}_enable_{'fall' if edge == 'rise' else 'rise'}"]
+            enabling = charge(waves[slew_at * len(grid.loads) + load_at], pin)
+            disabling = toggles[edge][slew_at][1]
+            caps[edge] = (measure.capacitance(enabling, corner.vdd) + measure.capacitance(disabling, corner.vdd)) / 2
+        power = Power(None, *(Table(np.array([energy for energy, _ in toggles[edge]]), loads=False) for edge in EDGES))
+        pins.append(Pin(pin, "input", ((caps["rise"] + caps["fall"]) / 2, caps["rise"], caps["fall"]), powers=[power]))
+
+    # Output capacitance with the driver off
+    floating = {edge: [measure.capacitance(each(f"float_{state}_{edge}", lambda b, p, w: charge(w, OUTPUT))[0], corner.vdd)
+                       for state in ("01", "10")] for edge in EDGES}
+    rise, fall = (sum(floating[edge]) / 2 for edge in EDGES)
+    output_pin.capacitance = ((rise + fall) / 2, rise, fall)
+    pins.append(output_pin)
+
+    states = leakage_states()
+    if len(leakage) != len(states):
+        raise CwspError(f"{cell} at {corner.name}: {len(leakage)} leakage states, expected {len(states)}")
+    watts = [sum(powers.values()) for powers in leakage]
+    when = [("!A&!AD", watts[0]), ("A&AD", watts[1]), ("!A&AD", (watts[2] + watts[3]) / 2), ("A&!AD", (watts[4] + watts[5]) / 2)]
+    return Cell(cell, area, when, pins)
