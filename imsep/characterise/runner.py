@@ -78,21 +78,22 @@ def read_printed(text: str, names: list[str]) -> dict[str, float]:
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_bench(bench: decks.Bench, corner: Corner, grid: Grid, folder: Path) -> list[Wave]:
-    deck = decks.transient(bench, corner, grid)
+def run_bench(bench: decks.Bench, corner: Corner, grid: Grid, folder: Path, netlists: Path = decks.EXTRACTED) -> list[Wave]:
+    deck = decks.transient(bench, corner, grid, netlists)
     text = spice.run(folder, "bench", deck)
     spice.check(text)
-    names = decks.columns(bench, decks.netlist(bench.cell)[1])
+    names = decks.columns(bench, decks.netlist(bench.cell, netlists)[1])
     return [read_wave(folder / f"point{index}.txt", names, decks.stop(point, grid))
             for index, point in enumerate(bench.points)]
 
 
-def run_leakage(cell: str, states: list[dict], corner: Corner, folder: Path) -> list[dict[str, float]]:
-    """Power from every source of each state, in W, by source name."""
-    deck = decks.leakage(cell, states, corner)
+def run_leakage(cell: str, states: list[dict], corner: Corner, folder: Path,
+                netlists: Path = decks.EXTRACTED) -> list[dict[str, float]]:
+    """Power from every source of each state, in W, by port."""
+    deck = decks.leakage(cell, states, corner, netlists)
     text = spice.run(folder, "leakage", deck)
     spice.check(text)
-    ports = decks.netlist(cell)[1]
+    ports = decks.netlist(cell, netlists)[1]
     power = decks.supplies(ports, corner.vdd)
     found = []
     for index, state in enumerate(states):
