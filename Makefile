@@ -19,7 +19,7 @@ LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DRAWING   := $(wildcard imsep/*.py imsep/layout/*.py) spec/template.toml
 
-.PHONY: library venv gds lef extract lib verilog views signoff pytest test study-flexcell probe-strike clean
+.PHONY: library venv gds lef extract lib verilog views signoff pytest test study-flexcell probe-strike report-lib clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -83,6 +83,9 @@ test: pytest signoff
 
 probe-strike: extract venv
 	$(PYTHON) probes/strike/run.py
+
+report-lib: lib
+	$(PYTHON) -m imsep.characterise.report
 
 study-flexcell:
 	bash studies/flexcell/run.sh

@@ -3,11 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import datetime
+import json
 import re
 import shutil
+import subprocess
 import sys
 import time
-from pathlib import Path
 
 from imsep.characterise import config, cwsp, liberty, runner
 from imsep.paths import ROOT
@@ -57,6 +59,14 @@ def characterise(corner: config.Corner, cells: list[str], grid: config.Grid, wor
     return liberty.library(corner, grid, models), count
 
 
+def commit() -> str:
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0 or status.returncode != 0:
+        return "no git state"
+    return head.stdout.strip() + (", uncommitted changes" if status.stdout.strip() else "")
+
+
 def main(argv=None) -> int:
     corners = config.load_corners()
     parser = argparse.ArgumentParser(prog="python -m imsep.characterise")
@@ -75,9 +85,12 @@ def main(argv=None) -> int:
         except (CharacteriseError, runner.RunError, cwsp.CwspError, liberty.LibertyError, config.ConfigError) as error:
             print(f"characterise: {error}", file=sys.stderr)
             return 1
-        path = LIB / corner.lib.name
+        path, seconds = LIB / corner.lib.name, time.monotonic() - start
         path.write_text(text)
-        print(f"characterise: {corner.name}, {len(cells)} cells, {count} runs, {time.monotonic() - start:.1f} s "
+        record = {"corner": corner.name, "cells": cells, "runs": count, "seconds": round(seconds, 1), "workers": args.jobs,
+                  "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC"), "commit": commit()}
+        (LIB / f"{corner.name}.run.json").write_text(json.dumps(record, indent=2) + "\n")
+        print(f"characterise: {corner.name}, {len(cells)} cells, {count} runs, {seconds:.1f} s "
               f"on {args.jobs} workers, wrote {path.relative_to(ROOT)}")
     return 0
 

@@ -140,6 +140,6 @@ def load_cells(path: Path = SIGNOFF) -> list[str]:
         cells = _read(path)["library"]["cells"]
     except KeyError as error:
         raise ConfigError(f"{path} has no library cells") from error
-    if not cells or not all(isinstance(cell, str) for cell in cells):
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
         raise ConfigError(f"{path} lists no cells")
     return cells

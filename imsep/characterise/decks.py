@@ -80,7 +80,7 @@ def netlist(cell: str, folder: Path = EXTRACTED) -> tuple[Path, list[str]]:
     found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", path.read_text())
     if not found:
         raise DeckError(f"{path} defines no subcircuit {cell}")
-    return path, found[1].split()
+    return path.resolve(), found[1].split()
 
 
 def node(port: str) -> str:

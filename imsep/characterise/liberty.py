@@ -267,44 +267,58 @@ def _tokens(text: str) -> list[str]:
 
 
 def read(text: str) -> Group:
+    """The one library group of a Liberty text; anything else, or anything malformed, raises."""
     tokens, at = _tokens(text), 0
+    marks = set("(){}:;,")
+
+    def peek() -> str:
+        if at >= len(tokens):
+            raise LibertyError("Liberty text ends inside a group")
+        return tokens[at]
 
     def take(expected: str | None = None) -> str:
         nonlocal at
-        if at >= len(tokens):
-            raise LibertyError("Liberty text ends inside a group")
-        token = tokens[at]
+        token = peek()
         if expected is not None and token != expected:
             raise LibertyError(f"expected {expected!r} in Liberty text, found {token!r}")
+        if expected is None and token in marks:
+            raise LibertyError(f"expected a word in Liberty text, found {token!r}")
         at += 1
         return token
 
-    def body(group: Group) -> Group:
-        while tokens[at] != "}" if at < len(tokens) else False:
-            key = take()
-            if tokens[at] == ":":
-                take(":")
-                group.attributes[key] = take()
-                take(";")
-                continue
-            take("(")
-            args = []
-            while tokens[at] != ")":
-                args.append(take())
-                if tokens[at] == ",":
-                    take(",")
-            take(")")
-            if tokens[at] == "{":
-                take("{")
-                group.groups.append(body(Group(key, args)))
-                take("}")
+    def statement() -> tuple[str, object]:
+        key = take()
+        if peek() == ":":
+            take(":")
+            value = take()
+            take(";")
+            return "attribute", (key, value)
+        take("(")
+        args = []
+        while peek() != ")":
+            args.append(take())
+            if peek() != ")":
+                take(",")
+        take(")")
+        if peek() != "{":
+            take(";")
+            return "complex", (key, args)
+        take("{")
+        group = Group(key, args)
+        while peek() != "}":
+            kind, found = statement()
+            if kind == "attribute":
+                group.attributes[found[0]] = found[1]
+            elif kind == "complex":
+                group.complex.append(found)
             else:
-                group.complex.append((key, args))
-                take(";")
-        return group
+                group.groups.append(found)
+        take("}")
+        return "group", group
 
-    top = Group("", [])
-    body(top)
+    kind, library = statement()
+    if kind != "group" or library.kind != "library":
+        raise LibertyError("Liberty text does not start with a library group")
     if at != len(tokens):
-        raise LibertyError(f"Liberty text goes on after its last group: {tokens[at]!r}")
-    return top.one("library")
+        raise LibertyError(f"Liberty text goes on after its library group: {tokens[at]!r}")
+    return library

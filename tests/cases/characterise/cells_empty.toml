@@ -1,0 +1,3 @@
+# Library of no cells
+[library]
+cells = []

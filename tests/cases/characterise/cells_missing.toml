@@ -1,0 +1,3 @@
+# Library section without its cells
+[library]
+layout = "build/gds/{cell}.gds"

@@ -1,0 +1,6 @@
+# Corner without its lib
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.20
+temp    = 25

@@ -1,0 +1,2 @@
+# Limits without a corner
+kind = "cells"

@@ -15,14 +15,30 @@ The sizes and areas are the `lef` and `area_um2` figures of `signoff run` in the
 
 ## 2. Build and test
 
-Two commands do all the set-up on a fresh machine. The first builds the library, which is every cell's layout and LEF abstract from source. The second builds the library too, runs the project's tests and then runs the sign-off whole.
+Two commands do all the set-up on a fresh machine. The first builds the library from source: every cell's layout, LEF abstract, extracted netlist, Liberty at tt and ss, and Verilog model with its specify block. The second builds the library too, runs the project's tests and then runs the sign-off whole.
 
     bash scripts/setup.sh && make library
     bash scripts/setup.sh && make test
 
 `scripts/setup.sh` installs the Debian packages it needs (`make`, `patch`, `coreutils`) when they are missing and makes a venv in `.venv` with `pip install -e .[test]`. CI runs `.ci/run`, which calls the second command and prints the time of each stage and the open items.
 
-## 3. Tools
+The build steps are given in the following table. The committed views are copies of the build, which `signoff`'s `rebuilt` check compares, and `make views` copies them over after a change that moves them.
+
+| Target         | Tool                                    | Output                          | Committed view |
+|----------------|-----------------------------------------|---------------------------------|----------------|
+| `make gds`     | `klayout.db`                            | build/gds/NAME.gds              | none |
+| `make lef`     | Magic `lef write`                       | build/lef/NAME.lef              | lef/NAME.lef |
+| `make extract` | `signoff extract`                       | build/extracted/NAME.spice      | none |
+| `make lib`     | `python -m imsep.characterise`, ngspice | build/lib/imsep_CORNER.lib      | lib/imsep_CORNER.lib |
+| `make verilog` | `python -m imsep.verilog`, from the tt Liberty | build/verilog/NAME.v     | cells/NAME/NAME.v |
+
+## 3. Characterisation
+
+The characteriser simulates the netlist that `signoff extract` writes, with the kit's models loaded as `signoff` loads them, at the tt and ss corners of the locked limits. The grids and thresholds are in `spec/characterisation.toml`: 5 input slews by 5 loads, delays at 50% and slews from 20% to 80% of the swing. The input edge is a straight ramp, which each Liberty file states as its default `normalized_driver_waveform`. Each ngspice process runs one arc's points in its own folder under build/characterise/, on one thread, and the processes are spread over `nproc` workers. A measurement that fails stops the build and names the cell, the arc and the corner. The characteriser prints its run count and wall time for each corner.
+
+The CWSP output is three-state (function `!A`, three_state `A^AD`). Its enable arcs from A and from AD start with Y pulled to the other rail, after the inputs have walked there from both low, because the inner node of the off stack keeps the charge of that walk, which moves the delay (case H2 of the design review). Its disable arcs give the time from the input's midpoint until the driver carries under 10% of its current into an output held at half the supply, and, as the transition, the fall of that current from 80% to 20%. The output capacitance is taken with the driver off. Internal energy is the supply's energy less leakage, less the load's C V2 on a rising output. Constraints by bisection are not built yet, because no cell so far is clocked. `make report-lib` writes `reports/characterise.md`, which sets the figures beside the kit's `sg13g2_inv_1` and `sg13g2_inv_2`.
+
+## 4. Tools
 
 The project needs these tools on PATH, with the kit at `$PDK_ROOT/ihp-sg13g2`.
 
@@ -31,16 +47,16 @@ The project needs these tools on PATH, with the kit at `$PDK_ROOT/ihp-sg13g2`.
 | `signoff` | the project's sign-off: kit DRC, abutment, LVS, extraction, LEF, originality, Liberty, specification rows and faults |
 | KLayout   | the `klayout.db` Python module draws the layouts (from PyPI, in the venv) |
 | Magic     | LEF abstracts (`lef write`) from the GDS                       |
-| ngspice   | strike probes and, later, characterisation                     |
-| Python 3.11 | the `imsep` package and pytest                               |
+| ngspice   | characterisation and strike probes                             |
+| Python 3.11 | the `imsep` package and pytest, with NumPy from PyPI         |
 
 `signoff run signoff/imsep.toml` is the sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything which failed stands in `signoff/pending`, the one list of open items, which also names every part of the plan not built yet.
 
-## 4. Layout generator
+## 5. Layout generator
 
 The cells are drawn with `klayout.db`, from the template in `spec/template.toml` and the kit's rule values in `sg13g2_tech_default.json` of the kit's KLayout DRC deck. No kit cell is read into a layout. PDKMaster with c4m-flexcell was the first choice, but its inverter on the kit's 3.78 um row violated 13 rule classes of the kit's DRC deck, while its own 5.31 um row was clean (`studies/flexcell/`, run by `make study-flexcell`, not part of CI). A cell on another row height would not abut the kit's cells, and no rule may be loosened, so `klayout.db` serves in place of PDKMaster.
 
-## 5. Repository
+## 6. Repository
 
 The folders are listed in the following table.
 
@@ -49,12 +65,14 @@ The folders are listed in the following table.
 | cells/NAME/     | layout script, schematic, Verilog model and notes          |
 | imsep/layout/   | drawing primitives and the Magic LEF script                |
 | imsep/strike/   | strike charge, current waveform and the strike probe       |
-| spec/           | locked template and hardening limits                       |
+| imsep/characterise/ | deck writer, ngspice runner, Liberty writer and reader |
+| imsep/verilog.py | specify blocks from the typical Liberty                   |
+| spec/           | locked template and hardening limits, characterisation grids |
 | signoff/        | sign-off configuration, locked limits and open items       |
-| lef/            | committed LEF abstracts, equal to the build's              |
-| probes/, reports/ | strike probe and its short report                        |
+| lef/, lib/      | committed LEF abstracts and Liberty, equal to the build's  |
+| probes/, reports/ | strike probe, characterisation beside the kit, short reports |
 | studies/        | the flexcell study                                         |
 | tests/          | pytest, cases/ and faults/                                 |
 | doc/            | design review table: each case, its fix and its coverage   |
 
-Files under `spec/` and `signoff/imsep.limits.toml` are the locked specification and are never edited here.
+`spec/template.toml`, `spec/hardening.toml` and `signoff/imsep.limits.toml` are the locked specification and are never edited here.
