@@ -105,7 +105,11 @@ The cases are listed in the following table.
      - Grids of 5 x 5 for delay and slew, 3 x 3 for constraints, 8-step
        bisection in one process, and a budget of 8,000 runs for both
        corners.
-     - Not covered. Open as ``plan:build:characterise``.
+     - Partly covered. ``.ci/run`` at 6e3e267 on 2 cores ran 290 runs a
+       corner for the two CWSP cells, 91.8 s for both corners. At that rate
+       the twelve cells, about 8,300 runs with the flip-flops' bisections,
+       would take about 22 minutes, over the budget. Open as
+       ``plan:budget:characterise`` and ``plan:build:constraints``.
    * - R9
      - STA timed rdff Q to the checker's Q pin against the next CLK_DEL
        edge, so repair would pad it by about 0.8 ns and the checker would
@@ -190,9 +194,9 @@ The cases are listed in the following table.
      - low
      - Rows for installation and block decks, paid from the strike and
        margin rows, each timed by ``.ci/run``.
-     - Partly covered. ``.ci/run`` at 7e9ad39 on 2 cores printed the setup
-       stage at 7.0 s and a total of 28 s. The block decks are open as
-       ``plan:deck:blockdecks``.
+     - Partly covered. ``.ci/run`` at 6e3e267 on 2 cores printed the setup
+       stage at 9.2 s, characterisation at 91.8 s and a total of 129 s. The
+       block decks are open as ``plan:deck:blockdecks``.
    * - H1
      - ``imsep_cwsp_2`` does not hold Y through a glitch of width delta. A
        probe on the extracted cell with 3 fF on Y gave droops of 34 to 36%
@@ -207,6 +211,24 @@ The cases are listed in the following table.
        Section 3.1 and is not in the project.
      - Not covered. Open as ``imsep:spec:cwsp_hold_1``,
        ``imsep:spec:cwsp_hold_2`` and ``plan:bench:cwsp_hold``.
+   * - H2
+     - The A-to-Y enable delay of a CWSP cell depends on how long its start
+       state was held. Characterised from an operating point, with Y pulled
+       low in A = 1, AD = 0, the rising delays at 2 fF came out 4 to 18 ps
+       above those of ``signoff``'s runs, which reach that state from both
+       inputs low and pull Y for about 1.6 ns, and 7 of 136 ``arcs`` items
+       failed (``signoff run --only arcs`` on the working tree before
+       commit 659c973). The PMOS middle node at Y discharges through the device
+       gated by AD only by subthreshold current, so its charge keeps
+       falling for as long as the state is held.
+     - medium
+     - Each enable run now walks from both inputs low, pulls Y for 1.56 ns
+       and releases it before the edge, as ``signoff`` does. The tables
+       then hold for that history only, and a state held much longer gives
+       a slower rise, by up to 18 ps at a 1 ns input slew.
+     - Covered for the characterised history by ``arcs`` in ``signoff run``
+       of ``.ci/run`` at 6e3e267 (130 of 130 items pass). The longer hold
+       is open as ``plan:lib:held_state_delay``.
 
 The first review also asked for [[rebuilt]] pairs for the site LEF and the
 generated Verilog. The pair for the cell LEFs (``lef/*.lef`` against

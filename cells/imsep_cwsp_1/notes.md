@@ -41,3 +41,17 @@ The driven Y was struck at ss on the extracted netlist with the double-exponenti
 | ss, 1.08 V, 125 C | low    | p+           | max 1.664               | 134.2 to 138.2       |
 
 Y is upset in both states. The extremes lie past the rails because the strike source is ideal and keeps its current while the struck junction conducts, so they only show the upset. The least critical charge, about 130 fC, is 37% short of 207.2 fC. The stack holds 0.398 mA at VDD/2 against the strike peak of 0.653 mA, which bounds the critical charge from below at 126.4 fC.
+
+## 5. Timing and power views
+
+The Liberty views are characterised by `make lib` from the extracted netlist, as for `imsep_cwsp_2`. The specify block of `imsep_cwsp_1.v` is generated from the tt tables at an input slew of 50 ps and a load of 8 fF. The figures at that point are given in the following table, beside the kit's `sg13g2_inv_1` from the kit's Liberty. They come from `reports/characterise.md`, which names its run.
+
+| Figure                              | imsep_cwsp_1, tt | imsep_cwsp_1, ss | sg13g2_inv_1, tt | sg13g2_inv_1, ss |
+|-------------------------------------|------------------|------------------|------------------|------------------|
+| A to Y delay, rise / fall (ps)      | 39.9 / 39.2      | 54.9 / 53.9      | 51.3 / 47.4      | 72.5 / 68.0      |
+| AD to Y delay, rise / fall (ps)     | 41.7 / 43.0      | 54.3 / 56.9      |                  |                  |
+| Slew, rise / fall (ps), AD to Y    | 22.4 / 19.1      | 31.1 / 28.9      | 46.0 / 36.4      | 66.3 / 54.6      |
+| A, AD capacitance (fF)              | 14.96, 14.68     | 14.25, 14.08     | 2.87             | 2.70             |
+| Y capacitance, driver off (fF)      | 15.52            | 15.59            |                  |                  |
+| Y energy from AD, rise plus fall (fJ) | 25.64          | 19.76            | 3.25             | 2.74             |
+| Leakage by state (pW)               | 287 to 434       | 242 to 2598      | 44 to 82         | 135 to 478       |

@@ -41,3 +41,19 @@ The driven Y was struck on the extracted netlist with the double-exponential cur
 | tt, 1.20 V, 25 C  | low  | p+         | max 0.133               | 480.9 to 495.4       |
 
 Y held high is the weaker state. The least critical charge at ss, 257.8 fC or more, is 24% above the limit of the `cw_strike` row. A hand bound agrees: the stack holds 0.796 mA at VDD/2 at ss against a strike peak of 0.653 mA at 92.4 ps, so the critical charge must exceed 207.2 x 0.796 / 0.653 = 252.9 fC. The probe is not the `cw_strike` bench, which is still open.
+
+## 4. Timing and power views
+
+The Liberty views `lib/imsep_tt_1p20V_25C.lib` and `lib/imsep_ss_1p08V_125C.lib` are characterised by `make lib` from the extracted netlist. Y is a three-state output (function `!A`, three_state `A^AD`) with enable and disable arcs from both A and AD. The specify block of `imsep_cwsp_2.v` is generated from the tt tables at an input slew of 50 ps and a load of 8 fF. The figures at that point are given in the following table, beside the kit's `sg13g2_inv_2` from the kit's Liberty. They come from `reports/characterise.md`, which names its run.
+
+| Figure                              | imsep_cwsp_2, tt | imsep_cwsp_2, ss | sg13g2_inv_2, tt | sg13g2_inv_2, ss |
+|-------------------------------------|------------------|------------------|------------------|------------------|
+| A to Y delay, rise / fall (ps)      | 36.1 / 35.3      | 49.6 / 48.3      | 36.0 / 34.2      | 50.5 / 48.2      |
+| AD to Y delay, rise / fall (ps)     | 37.4 / 39.2      | 48.6 / 50.8      |                  |                  |
+| Slew, rise / fall (ps), AD to Y    | 18.5 / 15.4      | 24.1 / 21.8      | 29.5 / 23.8      | 40.7 / 34.1      |
+| A, AD capacitance (fF)              | 29.84, 29.12     | 28.42, 27.91     | 5.67             | 5.34             |
+| Y capacitance, driver off (fF)      | 30.61            | 30.70            |                  |                  |
+| Y energy from AD, rise plus fall (fJ) | 50.15          | 38.38            | 5.29             | 4.35             |
+| Leakage by state (pW)               | 573 to 868       | 483 to 5196      | 87 to 165        | 270 to 955       |
+
+The element drives like `sg13g2_inv_2` at this load, with five times its input capacitance and eight times its area. The A pin (about 30 fF) is the load that the assembly's P* driver and `imsep_dly_1` see.
