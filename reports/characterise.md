@@ -14,8 +14,8 @@ The Liberty files come from the runs in the following table.
 
 | Corner | Cells | ngspice runs | Wall time (s) | Workers | Commit | Date |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 2 | 290 | 17.2 | 8 | d35b896, uncommitted changes | 2026-12-22 17:17:26 UTC |
-| ss | 2 | 290 | 16.7 | 8 | d35b896, uncommitted changes | 2026-12-22 17:17:43 UTC |
+| tt | 2 | 290 | 22.2 | 8 | 459b285 | 2026-12-22 17:26:23 UTC |
+| ss | 2 | 290 | 24.7 | 8 | 459b285 | 2026-12-22 17:26:48 UTC |
 
 ## 2. Delay and slew
 
