@@ -8,6 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from imsep import spice
+from imsep.characterise.config import Corner, load_corners
+from imsep.characterise.decks import DeckError, netlist
 from imsep.paths import ROOT, kit_root
 from imsep.strike.charge import StrikeSpec, exp_sources
 
@@ -28,20 +30,6 @@ class ProbeError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.20, 25.0),
-    "ss": Corner("ss", "ss", 1.08, 125.0),
-}
-
-
-@dataclass(frozen=True)
 class State:
     name: str
     level: int
@@ -57,9 +45,10 @@ STATES = {
 
 
 def corner(name: str) -> Corner:
-    if name not in CORNERS:
-        raise ProbeError(f"no corner {name!r}, only {', '.join(CORNERS)}")
-    return CORNERS[name]
+    corners = load_corners()
+    if name not in corners:
+        raise ProbeError(f"no corner {name!r}, only {', '.join(corners)}")
+    return corners[name]
 
 
 def upset(junction: str, extreme: float, vdd: float) -> bool:
@@ -82,14 +71,12 @@ def models(point: Corner) -> list[str]:
 
 
 def extracted(cell: str) -> Path:
-    path = EXTRACTED / f"{cell}.spice"
-    if not path.is_file():
-        raise ProbeError(f"extracted netlist {path} is missing (make extract)")
-    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", path.read_text())
-    if not found:
-        raise ProbeError(f"{path} defines no subcircuit {cell}")
-    if found[1].split() != PORTS:
-        raise ProbeError(f"{path}: {cell} has ports {found[1].strip()}, expected {' '.join(PORTS)}")
+    try:
+        path, ports = netlist(cell, EXTRACTED)
+    except DeckError as error:
+        raise ProbeError(str(error)) from error
+    if ports != PORTS:
+        raise ProbeError(f"{path}: {cell} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
     return path
 
 

@@ -154,7 +154,7 @@ def main():
     for cell in CELLS:
         capacitance = probe.wiring_capacitance(cell)
         wiring_rows.append([cell, f"{capacitance * 1e15:.2f}",
-                            *(f"{capacitance * probe.CORNERS[name].vdd / 2 * 1e15:.2f}" for name in ("ss", "tt"))])
+                            *(f"{capacitance * probe.corner(name).vdd / 2 * 1e15:.2f}" for name in ("ss", "tt"))])
 
     print(table(["Cell", "Corner", "Y held", "Drain", "V(Y) at 207.2 fC", "Held at fC", "Upset at fC", "Verdict"],
                 result_rows))
@@ -178,9 +178,9 @@ def main():
         *([f"`build/extracted/{cell}.spice` sha256", digest(probe.extracted(cell))] for cell in CELLS),
     ]
     corner_rows = [[point.name, point.process, f"{point.vdd:.2f}", f"{point.temp:g}", f"{point.vdd / 2:.2f}"]
-                   for point in (probe.CORNERS["ss"], probe.CORNERS["tt"])]
+                   for point in (probe.corner("ss"), probe.corner("tt"))]
     ratios = [strikes[key].bracket.high / balance[key] for key in STRIKES if strikes[key].bracket.upset]
-    beyond = [key for key in STRIKES if not 0 <= strikes[key].design_extreme <= probe.CORNERS[key[1]].vdd]
+    beyond = [key for key in STRIKES if not 0 <= strikes[key].design_extreme <= probe.corner(key[1]).vdd]
     failing = [(cell, corner) for cell, corner in HOLDS if not verdicts[cell, corner, worst[cell, corner]]]
     sections = [
         "# CWSP element strike probe",
