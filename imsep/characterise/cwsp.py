@@ -151,15 +151,15 @@ def model(cell: str, area: float, runs: dict, leakage: list, corner: Corner, gri
                    for edge in EDGES}
         caps = {}
         for edge in EDGES:
-            bench, waves = runs[f"{pin}_enable_{'fall' if edge == 'rise' else 'rise'}"]
-            enabling = charge(waves[slew_at * len(grid.loads) + load_at], pin)
-            disabling = toggles[edge][slew_at][1]
-            caps[edge] = (measure.capacitance(enabling, corner.vdd) + measure.capacitance(disabling, corner.vdd)) / 2
+            enabling = each(f"{pin}_enable_{'fall' if edge == 'rise' else 'rise'}",
+                            lambda b, p, w: measure.capacitance(charge(w, b.moving), corner.vdd))
+            disabling = measure.capacitance(toggles[edge][slew_at][1], corner.vdd)
+            caps[edge] = (enabling[slew_at * len(grid.loads) + load_at] + disabling) / 2
         power = Power(None, *(Table(np.array([energy for energy, _ in toggles[edge]]), loads=False) for edge in EDGES))
         pins.append(Pin(pin, "input", ((caps["rise"] + caps["fall"]) / 2, caps["rise"], caps["fall"]), powers=[power]))
 
     # Output capacitance with the driver off
-    floating = {edge: [measure.capacitance(each(f"float_{state}_{edge}", lambda b, p, w: charge(w, OUTPUT))[0], corner.vdd)
+    floating = {edge: [each(f"float_{state}_{edge}", lambda b, p, w: measure.capacitance(charge(w, OUTPUT), corner.vdd))[0]
                        for state in ("01", "10")] for edge in EDGES}
     rise, fall = (sum(floating[edge]) / 2 for edge in EDGES)
     output_pin.capacitance = ((rise + fall) / 2, rise, fall)
