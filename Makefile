@@ -2,7 +2,7 @@
 # Makefile                 Imsep library build and checks
 # ----------------------------------------------------------------------------
 
-CELLS    := imsep_cwsp_1 imsep_cwsp_2
+CELLS    := imsep_cwsp_1 imsep_cwsp_2 imsep_dly_1
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,6 +13,7 @@ SUBMAKE  := $(MAKE) --no-print-directory
 
 PINS_imsep_cwsp_1 := A:input AD:input Y:tristate
 PINS_imsep_cwsp_2 := A:input AD:input Y:tristate
+PINS_imsep_dly_1  := A:input X:output
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)

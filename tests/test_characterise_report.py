@@ -7,9 +7,10 @@ from pathlib import Path
 import pytest
 
 from imsep.characterise.liberty import read
-from imsep.characterise.report import ReportError, lookup
+from imsep.characterise.report import ReportError, lookup, shape
 
-CASES = Path(__file__).resolve().parent / "cases" / "report"
+CASES        = Path(__file__).resolve().parent / "cases" / "report"
+CHARACTERISE = Path(__file__).resolve().parent / "cases" / "characterise"
 
 
 @pytest.fixture(scope="module")
@@ -46,3 +47,24 @@ def test_outside_the_table_fails(timing, slew, load):
 def test_two_axis_table_needs_a_load(timing):
     with pytest.raises(ReportError, match="needs a load"):
         lookup(timing.one("cell_rise"), 0.2)
+
+
+# ----------------------------------------------------------------------------
+# Cell shapes
+# ----------------------------------------------------------------------------
+
+def test_shape_of_buffer_and_three_state():
+    buffer = read((CHARACTERISE / "buffer.lib").read_text()).one("cell", "small_buf")
+    tristate = read((CHARACTERISE / "tristate.lib").read_text()).one("cell", "small_tinv")
+    assert shape(buffer) == ((), "X", "combinational")
+    assert shape(tristate) == ((), "Y", "three_state_enable")
+
+
+@pytest.mark.parametrize("change", [
+    ("direction : output;", "direction : input;"),
+    ("pin (X) {", "pin (W) {\n      direction : output;\n    }\n    pin (X) {"),
+], ids=["no output", "two outputs"])
+def test_shape_needs_one_output(change):
+    text = (CHARACTERISE / "buffer.lib").read_text().replace(*change)
+    with pytest.raises(ReportError, match="output pins, expected one"):
+        shape(read(text).one("cell", "small_buf"))

@@ -14,6 +14,7 @@ from imsep.verilog import VerilogError, block, delay, model, paths
 
 CASES    = Path(__file__).resolve().parent / "cases" / "characterise"
 TRISTATE = (CASES / "tristate.lib").read_text()
+BUFFER   = (CASES / "buffer.lib").read_text()
 SOURCE   = "lib/tristate.lib"
 
 # 01, 10, 0z, z1, 1z, z0 at slew index 1 and load index 2
@@ -76,8 +77,23 @@ def test_six_delays_in_order(grid):
                                   'related_pin : "A";\n        timing_type : three_state_disable'), id="split pair"),
 ])
 def test_timing_that_is_no_enable_disable_pair_raises(grid, text):
-    with pytest.raises(VerilogError, match="only three-state enable and disable pairs"):
+    with pytest.raises(VerilogError, match="only positive unate combinational arcs and three-state"):
         paths(cell(text), grid)
+
+
+def test_buffer_gives_rise_then_fall(grid):
+    buffer = read(BUFFER).one("cell", "small_buf")
+    assert paths(buffer, grid) == ["        (A => X) = (0.471, 0.493);"]
+
+
+@pytest.mark.parametrize("text", [
+    pytest.param(BUFFER.replace("positive_unate", "negative_unate"), id="negative unate"),
+    pytest.param(BUFFER.replace("        timing_sense : positive_unate;\n", ""), id="no sense"),
+    pytest.param(BUFFER.replace("timing_type : combinational", "timing_type : rising_edge"), id="edge"),
+])
+def test_other_buffer_arcs_raise(grid, text):
+    with pytest.raises(VerilogError, match="only positive unate combinational arcs"):
+        paths(read(text).one("cell", "small_buf"), grid)
 
 
 def test_block(grid):

@@ -11,10 +11,10 @@ import subprocess
 import sys
 import time
 
-from imsep.characterise import config, cwsp, liberty, runner
+from imsep.characterise import buffer, config, cwsp, liberty, runner
 from imsep.paths import ROOT
 
-RECIPES = {"imsep_cwsp_1": cwsp, "imsep_cwsp_2": cwsp}
+RECIPES = {"imsep_cwsp_1": cwsp, "imsep_cwsp_2": cwsp, "imsep_dly_1": buffer}
 RUNS    = ROOT / "build" / "characterise"
 LIB     = ROOT / "build" / "lib"
 LEF     = ROOT / "build" / "lef"
@@ -82,7 +82,8 @@ def main(argv=None) -> int:
         corner, start = corners[name], time.monotonic()
         try:
             text, count = characterise(corner, cells, grid, args.jobs)
-        except (CharacteriseError, runner.RunError, cwsp.CwspError, liberty.LibertyError, config.ConfigError) as error:
+        except (CharacteriseError, runner.RunError, cwsp.CwspError, buffer.BufferError, liberty.LibertyError,
+                config.ConfigError) as error:
             print(f"characterise: {error}", file=sys.stderr)
             return 1
         path, seconds = LIB / corner.lib.name, time.monotonic() - start

@@ -43,7 +43,7 @@ class Power:
 class Pin:
     name: str
     direction: str
-    capacitance: tuple
+    capacitance: tuple | None
     function: str | None = None
     three_state: str | None = None
     timings: list = field(default_factory=list)
@@ -170,11 +170,14 @@ def table(kind: str, found: Table, grid: Grid, scale: float, indent: str) -> lis
 
 
 def pin(found: Pin, grid: Grid) -> list[str]:
-    both, rise, fall = found.capacitance
     lines = [f"    pin ({found.name}) {{", f"      direction : {found.direction};",
-             "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-             f"      capacitance : {both / 1e-12:.6g};", f"      rise_capacitance : {rise / 1e-12:.6g};",
-             f"      fall_capacitance : {fall / 1e-12:.6g};"]
+             "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+
+    # A driven output gives none, as its own capacitance is in its tables
+    if found.capacitance is not None:
+        both, rise, fall = found.capacitance
+        lines += [f"      capacitance : {both / 1e-12:.6g};", f"      rise_capacitance : {rise / 1e-12:.6g};",
+                  f"      fall_capacitance : {fall / 1e-12:.6g};"]
     if found.direction == "input":
         lines.append(f"      max_transition : {grid.slews[-1] / 1e-9:g};")
     else:

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# report.py                CWSP figures beside the kit's inverters
+# report.py                Cell figures beside the kit's own cells
 # ----------------------------------------------------------------------------
 
 import json
@@ -14,7 +14,7 @@ from imsep.paths import ROOT, kit_root
 LIB    = ROOT / "build" / "lib"
 REPORT = ROOT / "reports" / "characterise.md"
 KIT    = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
-KIT_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2")
+KIT_CELLS = ("sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_dlygate4sd3_1")
 
 
 class ReportError(RuntimeError):
@@ -71,6 +71,16 @@ def _energy(pin: Group, related: str | None, slew: float, load: float | None) ->
     return sum(lookup(found[0].one(kind), slew, load) for kind in ("rise_power", "fall_power"))
 
 
+def shape(cell: Group) -> tuple[tuple, str, str]:
+    """Input pins, the output pin and the kind of its arcs."""
+    outputs = [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "output"]
+    if len(outputs) != 1:
+        raise ReportError(f"{cell.names[0]} has {len(outputs)} output pins, expected one")
+    inputs = tuple(pin.names[0] for pin in cell.all("pin") if pin.attributes.get("direction") == "input")
+    kind = "three_state_enable" if "three_state" in outputs[0].attributes else "combinational"
+    return inputs, outputs[0].names[0], kind
+
+
 def figures(cell: Group, inputs: tuple, output: str, kind: str, slew: float, load: float) -> dict:
     """Times in ps, capacitance in fF, energy in fJ and leakage in pW; from ns, pF and pJ tables."""
     out = cell.one("pin", output)
@@ -114,19 +124,20 @@ def write() -> str:
                           run["commit"], run["date"]]))
         own = read((LIB / corner.lib.name).read_text())
         kit = read((kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT[name]).read_text())
-        cells = [(cell, figures(own.one("cell", cell), ("A", "AD"), "Y", "three_state_enable", slew, load)) for cell in run["cells"]]
-        cells += [(cell, figures(kit.one("cell", cell), ("A",), "Y", "combinational", slew, load)) for cell in KIT_CELLS]
-        for cell, found in cells:
+        cells = [(cell, shape(group), group) for cell in run["cells"] for group in [own.one("cell", cell)]]
+        cells += [(cell, shape(group), group) for cell in KIT_CELLS for group in [kit.one("cell", cell)]]
+        for cell, (inputs, output, kind), group in cells:
+            found = figures(group, inputs, output, kind, slew, load)
             for pin, arc in found["arcs"].items():
-                rows["arcs"].append(_row([cell, name, f"{pin} to Y"] + [f"{arc[key]:.1f}" for key in
+                rows["arcs"].append(_row([cell, name, f"{pin} to {output}"] + [f"{arc[key]:.1f}" for key in
                                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]))
-            rows["caps"].append(_row([cell, name] + [f"{found['caps'][pin]:.2f}" if pin in found["caps"] else "-" for pin in ("A", "AD", "Y")]))
+            rows["caps"].append(_row([cell, name, f"{float(group.attributes['area']):.2f}", ", ".join(f"{pin} {value:.2f}" for pin, value in found["caps"].items())]))
             rows["energy"].append(_row([cell, name, ", ".join(f"{key} {value:.2f}" for key, value in found["energy"].items())]))
             rows["leakage"].append(_row([cell, name, ", ".join(f"{when} {watts:.1f}" for when, watts in found["leakage"].items())]))
             for pin, release in found.get("release", {}).items():
                 rows["release"].append(_row([cell, name, f"{pin} to Y", f"{release['cell_rise']:.1f}", f"{release['cell_fall']:.1f}"]))
     text = [
-        "# CWSP characterisation beside the kit's inverters",
+        "# Characterisation beside the kit's own cells",
         "",
         "This file is written by `python -m imsep.characterise.report` from the Liberty files that `make lib`",
         "builds and from the kit's own Liberty files. Do not edit it.",
@@ -134,7 +145,8 @@ def write() -> str:
         f"Every figure is read at an input slew of {slew * 1e3:g} ps and a load of {load * 1e3:g} fF, the point of the",
         "Verilog specify delays. The kit's figures are interpolated on straight lines between the points of",
         "its tables. The CWSP arcs are three-state enable arcs: the output starts at the other rail and is",
-        "driven once A and AD agree. Delays are taken at 50% and slews from 20% to 80% of the swing.",
+        "driven once A and AD agree. The kit's sg13g2_dlygate4sd3_1 stands beside imsep_dly_1, and its",
+        "inverters beside the CWSP cells. Delays are taken at 50% and slews from 20% to 80% of the swing.",
         "",
         "## 1. Runs",
         "",
@@ -158,10 +170,11 @@ def write() -> str:
         "",
         "## 3. Capacitance, energy and leakage",
         "",
-        "Pin capacitances in fF are given in the following table. The CWSP output's is taken with its driver off.",
+        "Areas and pin capacitances in fF are given in the following table. The CWSP output's capacitance is",
+        "taken with its driver off.",
         "",
-        _row(["Cell", "Corner", "A", "AD", "Y"]),
-        _row(["---"] * 5), *rows["caps"],
+        _row(["Cell", "Corner", "Area (um2)", "Pin capacitance"]),
+        _row(["---"] * 4), *rows["caps"],
         "",
         "Internal energy in fJ, rise plus fall, is given in the following table. An output's energy is named",
         "by the pin that switches it, and an input's own energy is that of a move which leaves the output standing.",
