@@ -20,7 +20,7 @@ LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DRAWING   := $(wildcard imsep/*.py imsep/layout/*.py) spec/template.toml
 
-.PHONY: library venv gds lef extract lib verilog views signoff pytest test study-flexcell probe-strike report-lib clean
+.PHONY: library venv gds lef extract lib verilog views signoff pytest test study-flexcell study-delta probe-strike report-lib clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -90,6 +90,9 @@ report-lib: lib
 
 study-flexcell:
 	bash studies/flexcell/run.sh
+
+study-delta: venv lef extract
+	bash studies/delta/run.sh
 
 clean:
 	rm -rf build

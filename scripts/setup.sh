@@ -22,7 +22,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # Tools of the machine, not installed here
-for tool in klayout magic ngspice signoff; do
+for tool in klayout magic ngspice sta signoff; do
     command -v "$tool" > /dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
 done
 [ -d "${PDK_ROOT:-}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under PDK_ROOT (${PDK_ROOT:-unset})"; exit 1; }

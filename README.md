@@ -10,8 +10,9 @@ Every cell is drawn by the project's own generator, on the kit's `CoreSite` (0.4
 |----------------|-----------|--------------------------------------------|--------------|------------|------------------------------|
 | imsep_cwsp_1   | A, AD, Y  | Y = !A when A = AD, otherwise Y floats     | 8.64 x 3.78  | 32.66      | 8.015, 4.02                  |
 | imsep_cwsp_2   | A, AD, Y  | as imsep_cwsp_1, twice every width         | 15.36 x 3.78 | 58.06      | 16.03, 8.04                  |
+| imsep_dly_1    | A, X      | X = A delayed by delta                     | 5.76 x 3.78  | 21.77      | see its notes                |
 
-The sizes and areas are the `lef` and `area_um2` figures of `signoff run` in the CI run of commit b566b9f on 2026-12-22. The rest of the plan's cells (delay cell, recompute flip-flop, equivalence checker, voters, triplicated flip-flop, delay ladder, fill and tap) are not drawn yet. Each stands as a row in `signoff/pending`. The notes of each cell (`cells/NAME/notes.md`) give its design, its sizes and its measurements.
+The sizes and areas of the CWSP cells are the `lef` and `area_um2` figures of `signoff run` in the CI run of commit b566b9f on 2026-12-22, and those of imsep_dly_1 the same figures in the run of commit 184daa9. The rest of the plan's cells (recompute flip-flop, equivalence checker, voters, triplicated flip-flop, delay ladder, fill and tap) are not drawn yet. Each stands as a row in `signoff/pending`. The notes of each cell (`cells/NAME/notes.md`) give its design, its sizes and its measurements.
 
 ## 2. Build and test
 
@@ -36,7 +37,9 @@ The build steps are given in the following table. The committed views are copies
 
 The characteriser simulates the netlist that `signoff extract` writes, with the kit's models loaded as `signoff` loads them, at the tt and ss corners of the locked limits. The grids and thresholds are in `spec/characterisation.toml`: 5 input slews by 5 loads, delays at 50% and slews from 20% to 80% of the swing. The input edge is a straight ramp, which each Liberty file states as its default `normalized_driver_waveform`. Each ngspice process runs one arc's points in its own folder under build/characterise/, on one thread, and the processes are spread over `nproc` workers. A measurement that fails stops the build and names the cell, the arc and the corner. The characteriser prints its run count and wall time for each corner.
 
-The CWSP output is three-state (function `!A`, three_state `A^AD`). Its enable arcs from A and from AD start with Y pulled to the other rail, after the inputs have walked there from both low, because the inner node of the off stack keeps the charge of that walk, which moves the delay (case H2 of the design review). Its disable arcs give the time from the input's midpoint until the driver carries under 10% of its current into an output held at half the supply, and, as the transition, the fall of that current from 80% to 20%. The output capacitance is taken with the driver off. Internal energy is the supply's energy less leakage, less the load's C V2 on a rising output. Constraints by bisection are not built yet, because no cell so far is clocked. `make report-lib` writes `reports/characterise.md`, which sets the figures beside the kit's `sg13g2_inv_1` and `sg13g2_inv_2`.
+The CWSP output is three-state (function `!A`, three_state `A^AD`). Its enable arcs from A and from AD start with Y pulled to the other rail, after the inputs have walked there from both low, because the inner node of the off stack keeps the charge of that walk, which moves the delay (case H2 of the design review). Its disable arcs give the time from the input's midpoint until the driver carries under 10% of its current into an output held at half the supply, and, as the transition, the fall of that current from 80% to 20%. The output capacitance is taken with the driver off. Internal energy is the supply's energy less leakage, less the load's C V2 on a rising output. The buffer `imsep_dly_1` has one combinational arc from A to X (positive unate) over the same grid, and leakage in both input states. Its X pin carries no capacitance of its own, because a driven output's load is in its tables. Constraints by bisection are not built yet, because no cell so far is clocked. `make report-lib` writes `reports/characterise.md`, which sets the figures beside the kit's `sg13g2_inv_1`, `sg13g2_inv_2` and `sg13g2_dlygate4sd3_1`.
+
+The `delta` bench (`benches/delta.sh`, run by `signoff` as a [[bench]] command on the extracted netlists at tt and ss) strikes the output of `sg13g2_inv_1` loaded by one `sg13g2_inv_1` with the design charge in both states, and measures the delay of `imsep_dly_1` driven by `sg13g2_inv_4` and loaded as in the protected assembly. Its figures are the `delta_cover` and `delta_excess` rows of the specification.
 
 ## 4. Tools
 
@@ -47,7 +50,8 @@ The project needs these tools on PATH, with the kit at `$PDK_ROOT/ihp-sg13g2`.
 | `signoff` | the project's sign-off: kit DRC, abutment, LVS, extraction, LEF, originality, Liberty, specification rows and faults |
 | KLayout   | the `klayout.db` Python module draws the layouts (from PyPI, in the venv) |
 | Magic     | LEF abstracts (`lef write`) from the GDS                       |
-| ngspice   | characterisation and strike probes                             |
+| ngspice   | characterisation, the delta bench and strike probes            |
+| OpenSTA   | `sta` reads the buffer's Liberty in a test of the characteriser |
 | Python 3.11 | the `imsep` package and pytest, with NumPy from PyPI         |
 
 `signoff run signoff/imsep.toml` is the sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything which failed stands in `signoff/pending`, the one list of open items, which also names every part of the plan not built yet.
@@ -63,15 +67,16 @@ The folders are listed in the following table.
 | Folder          | Contents                                                   |
 |-----------------|------------------------------------------------------------|
 | cells/NAME/     | layout script, schematic, Verilog model and notes          |
-| imsep/layout/   | drawing primitives and the Magic LEF script                |
-| imsep/strike/   | strike charge, current waveform and the strike probe       |
+| imsep/layout/   | drawing primitives, the CWSP and inverter chain generators and the Magic LEF script |
+| imsep/strike/   | strike charge, current waveform, the strike probe and the delta bench |
+| benches/        | commands of the `signoff` benches                          |
 | imsep/characterise/ | deck writer, ngspice runner, Liberty writer and reader |
 | imsep/verilog.py | specify blocks from the typical Liberty                   |
 | spec/           | locked template and hardening limits, characterisation grids |
 | signoff/        | sign-off configuration, locked limits and open items       |
 | lef/, lib/      | committed LEF abstracts and Liberty, equal to the build's  |
 | probes/, reports/ | strike probe, characterisation beside the kit, short reports |
-| studies/        | the flexcell study                                         |
+| studies/        | the flexcell study and the delay chain study for delta     |
 | tests/          | pytest, cases/ and faults/                                 |
 | doc/            | design review table: each case, its fix and its coverage   |
 
