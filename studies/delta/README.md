@@ -24,17 +24,17 @@ The study is started from the repository root with `bash
 studies/delta/run.sh`. It draws the candidates and runs the kit DRC and LVS
 (`studies/delta/draw.py`), then simulates them and writes this file
 (`studies/delta/study.py`). No figure in this file is typed in by hand, and
-every figure comes from the run of Tue Dec 22 19:34:37 UTC 2026, described in
+every figure comes from the run of Tue Dec 22 19:41:22 UTC 2026, described in
 the following table.
 
 | Item          | Value                                                                                                                        |
 | ------------- | ---------------------------------------------------------------------------------------------------------------------------- |
-| Date (`date`) | Tue Dec 22 19:34:37 UTC 2026                                                                                                 |
-| Commit        | 184daa9, with uncommitted changes                                                                                            |
+| Date (`date`) | Tue Dec 22 19:41:22 UTC 2026                                                                                                 |
+| Commit        | c8198d8, clean tree                                                                                                          |
 | Machine       | AMD EPYC, 8 cores (nproc 8)                                                                                                  |
 | ngspice       | ngspice-45, `set num_threads=1`, 2 runs at a time                                                                            |
 | KLayout       | 0.30.8 for the kit's DRC, LVS and pcell, run by /opt/eda/bin/python3; klayout module 0.30.12 of the project venv for drawing |
-| Wall time     | 114.8 s in all: drawing, DRC and LVS 75.6 s (DRC 66.5 s), simulation 38.3 s                                                  |
+| Wall time     | 121.3 s in all: drawing, DRC and LVS 89.0 s (DRC 80.1 s), simulation 31.5 s                                                  |
 | Output        | build/study-delta/ (decks and logs, GDS, DRC and LVS reports, results.json)                                                  |
 
 ## 3. Bench
@@ -76,7 +76,7 @@ includes the kit's estimate of layout parasitics, which the extracted devices
 ## 4. Glitch widths
 
 The following table gives the glitch of each corner and held state in the run
-of Tue Dec 22 19:34:37 UTC 2026.
+of Tue Dec 22 19:41:22 UTC 2026.
 
 | Corner | VDD (V) | Y held | Struck drain | Extreme of Y (V) | Width (ps) |
 | ------ | ------- | ------ | ------------ | ---------------- | ---------- |
@@ -117,7 +117,7 @@ read from `cells/imsep_dly_1/imsep_dly_1.spice` as it stands at the run.
 ## 6. Delays
 
 The following table gives the rise and fall delay from A to X in the run of
-Tue Dec 22 19:34:37 UTC 2026. Cover is the lesser delay less the glitch width,
+Tue Dec 22 19:41:22 UTC 2026. Cover is the lesser delay less the glitch width,
 excess is the greater delay above the glitch width. The ss/tt ratio is that of
 the mean of rise and fall, and it is also given against the glitch's ratio. A
 candidate lands when it covers and its excess is within the limit at both
@@ -141,7 +141,7 @@ to 1.63, and the rppd chains 1.41 to 1.46, against 1.333 for the glitch. The A
 edge from sg13g2_inv_4 has a slew of 12.1 to 24.0 ps.
 
 The extraction's share is the change from the cell's schematic to its
-extracted netlist, as the next table shows for the run of Tue Dec 22 19:34:37
+extracted netlist, as the next table shows for the run of Tue Dec 22 19:41:22
 UTC 2026.
 
 | Corner | X edge | Schematic (ps) | Extracted (ps) | Change (%) |
@@ -154,7 +154,7 @@ UTC 2026.
 ## 7. Slew, energy and leakage
 
 The following tables give the output slews, energies and leakage at tt and at
-ss in the run of Tue Dec 22 19:34:37 UTC 2026. Leakage is given with A low and
+ss in the run of Tue Dec 22 19:41:22 UTC 2026. Leakage is given with A low and
 with A high.
 
 | Candidate             | tt slew rise / fall (ps) | tt energy rise / fall (fJ) | tt leakage A low / high (pW) |
@@ -199,7 +199,7 @@ The long-channel chains are drawn by the cell's own generator
 canvas, template and rule values. Every drawn candidate was checked with the
 kit's KLayout DRC, main and extra decks without the density rules (`--mp=1
 --density_thr=2 --no_density`). The areas and the DRC results of the run of
-Tue Dec 22 19:34:37 UTC 2026 are given in the following table.
+Tue Dec 22 19:41:22 UTC 2026 are given in the following table.
 
 | Candidate             | Size (um)    | Area (um2) | Area from               | Kit DRC               |
 | --------------------- | ------------ | ---------- | ----------------------- | --------------------- |
@@ -272,6 +272,7 @@ the kit model's own. Only rppd_2x40 went through the kit LVS. The long-channel
 variants other than the cell were drawn and checked by DRC but neither
 extracted nor simulated from layout, and none of the candidates was run at the
 ff corner, which the locked limits do not name. The bench drives A from
-sg13g2_inv_4 and not from the assembly's P* inverter, and loads X with 30 fF
-rather than the AD pin of an extracted imsep_cwsp_2. No Monte Carlo or
-mismatch run was made.
+sg13g2_inv_4, the assembly's P* inverter, without the A pin of imsep_cwsp_2
+beside it, and loads X with 30 fF rather than the AD pin of an extracted
+imsep_cwsp_2. The sign-off's delta bench carries that full load. No Monte
+Carlo or mismatch run was made.
