@@ -15,8 +15,8 @@ The Liberty files come from the runs in the following table.
 
 | Corner | Cells | ngspice runs | Wall time (s) | Workers | Commit | Date |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3 | 341 | 20.5 | 8 | 7f8ffb9, uncommitted changes | 2026-12-22 18:46:29 UTC |
-| ss | 3 | 341 | 20.2 | 8 | 7f8ffb9, uncommitted changes | 2026-12-22 18:46:50 UTC |
+| tt | 3 | 341 | 24.5 | 4 | 549be73 | 2026-12-22 19:50:06 UTC |
+| ss | 3 | 341 | 24.8 | 4 | 549be73 | 2026-12-22 19:50:31 UTC |
 
 ## 2. Delay and slew
 
