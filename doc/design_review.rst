@@ -229,6 +229,23 @@ The cases are listed in the following table.
      - Covered for the characterised history by ``arcs`` in ``signoff run``
        of ``.ci/run`` at 6e3e267 (130 of 130 items pass). The longer hold
        is open as ``plan:lib:held_state_delay``.
+   * - H3
+     - The delta window of a CMOS delay cell is narrow. Every pure CMOS
+       chain in the delay chain study for delta, the kit's delay cell
+       included, is 1.59 to 1.63 times slower at ss than at tt, while the
+       glitch of ``sg13g2_inv_1`` widens only 1.33 times. A chain of
+       0.50 um stages misses the tt glitch and one of 0.75 um exceeds the
+       50% limit at ss. The extracted cell is also about 6% faster than its
+       schematic, so a length chosen on the schematic (0.58 um) would have
+       missed the tt glitch by about 5 ps once drawn.
+     - medium
+     - ``imsep_dly_1`` uses 0.65 um, set on its extracted netlist. An rppd
+       chain tracks the glitch better and would save 133 ps of delta at
+       ss, at 4.6 times the area. The study (``make study-delta`` at
+       c8198d8) records both.
+     - Covered at nominal by ``delta_cover`` and ``delta_excess`` in
+       ``signoff run`` at 9200587 (51.7 ps of cover at tt, 39.9% excess at
+       ss). Mismatch is open as ``plan:study:montecarlo``.
 
 The first review also asked for [[rebuilt]] pairs for the site LEF and the
 generated Verilog. The pair for the cell LEFs (``lef/*.lef`` against

@@ -12,7 +12,7 @@ Every cell is drawn by the project's own generator, on the kit's `CoreSite` (0.4
 | imsep_cwsp_2   | A, AD, Y  | as imsep_cwsp_1, twice every width         | 15.36 x 3.78 | 58.06      | 16.03, 8.04                  |
 | imsep_dly_1    | A, X      | X = A delayed by delta                     | 5.76 x 3.78  | 21.77      | see its notes                |
 
-The sizes and areas of the CWSP cells are the `lef` and `area_um2` figures of `signoff run` in the CI run of commit b566b9f on 2026-12-22, and those of imsep_dly_1 the same figures in the run of commit 184daa9. The rest of the plan's cells (recompute flip-flop, equivalence checker, voters, triplicated flip-flop, delay ladder, fill and tap) are not drawn yet. Each stands as a row in `signoff/pending`. The notes of each cell (`cells/NAME/notes.md`) give its design, its sizes and its measurements.
+The sizes and areas of the CWSP cells are the `lef` and `area_um2` figures of `signoff run` in the CI run of commit b566b9f on 2026-12-22, and those of imsep_dly_1 the same figures in the run of commit 9200587. The rest of the plan's cells (recompute flip-flop, equivalence checker, voters, triplicated flip-flop, delay ladder, fill and tap) are not drawn yet. Each stands as a row in `signoff/pending`. The notes of each cell (`cells/NAME/notes.md`) give its design, its sizes and its measurements.
 
 ## 2. Build and test
 
