@@ -125,16 +125,16 @@ def test_output_ahead_of_input_raises():
 
 def test_missing_output_raises(tmp_path):
     with pytest.raises(DeltaError, match="missing"):
-        waveforms((CASES / "strike.log").read_text(), tmp_path / "strike.txt", delta.STRIKE_NODES, STRIKE_STOP)
+        waveforms((CASES / "strike_output.txt").read_text(), tmp_path / "strike.txt", delta.STRIKE_NODES, STRIKE_STOP)
 
 
 def test_error_in_the_log_raises():
     with pytest.raises(DeltaError, match="Timestep too small"):
-        waveforms((CASES / "strike_error.log").read_text(), CASES / "strike.txt", delta.STRIKE_NODES, STRIKE_STOP)
+        waveforms((CASES / "strike_error_output.txt").read_text(), CASES / "strike.txt", delta.STRIKE_NODES, STRIKE_STOP)
 
 
 def test_clean_log_gives_the_waveforms():
-    found = waveforms((CASES / "strike.log").read_text(), CASES / "strike.txt", delta.STRIKE_NODES, STRIKE_STOP)
+    found = waveforms((CASES / "strike_output.txt").read_text(), CASES / "strike.txt", delta.STRIKE_NODES, STRIKE_STOP)
     assert len(found.time) == 11
 
 
