@@ -13,6 +13,8 @@ from imsep.layout import layers
 from imsep.layout.canvas import LayoutError, nm
 from imsep.layout.chain import ChainCell, Stage
 
+from drawn import Drawn
+
 NAME    = "imsep_dly_1"
 WIDTH   = 5.76
 HEIGHT  = 3.78
@@ -21,31 +23,6 @@ SIGNALS = ("A", "X")
 
 # Channel length, PMOS and NMOS finger widths and fingers of each stage, in nm
 STAGES = [(650, 1200, 300, 1), (650, 1200, 300, 1), (130, 1000, 500, 1), (130, 1200, 600, 2)]
-
-
-class Drawn:
-    def __init__(self, path):
-        self.layout = db.Layout()
-        self.layout.read(str(path))
-        self.cell = self.layout.top_cell()
-
-    def region(self, spec) -> db.Region:
-        index = self.layout.find_layer(*spec)
-        assert index is not None, f"no shapes on {spec}"
-        return db.Region(self.cell.begin_shapes_rec(index))
-
-    def labels(self) -> dict[str, list[db.Point]]:
-        found = {}
-        for shape in self.cell.shapes(self.layout.find_layer(*layers.METAL1_LBL)).each():
-            found.setdefault(shape.text.string, []).append(db.Point(shape.text.x, shape.text.y))
-        return found
-
-    def pin(self, name: str) -> db.Box:
-        point = self.labels()[name][0]
-        boxes = [polygon.bbox() for polygon in self.region(layers.METAL1_PIN).each()
-                 if polygon.bbox().contains(point)]
-        assert len(boxes) == 1, name
-        return boxes[0]
 
 
 @pytest.fixture(scope="module")

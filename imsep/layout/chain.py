@@ -159,14 +159,15 @@ class ChainCell:
         canvas.frame()
         placed = self.place(start)
         for index, stage in enumerate(placed):
-            self._stage(canvas, stage)
+            self.stage(canvas, stage)
             if index:
                 self._link(canvas, placed[index - 1], stage)
         self._input(canvas, placed[0])
         self._output(canvas, placed[-1], width)
         return canvas
 
-    def _stage(self, canvas: Canvas, placed: Placed):
+    def stage(self, canvas: Canvas, placed: Placed) -> Box:
+        """One stage's devices and straps; returns the gate bar's contact."""
         rules, rows_, stage = self.rules, self.rows, placed.stage
         rails = self.template.rails
         p_top = round(rows_.p_bottom + stage.pmos_finger, 3)
@@ -184,7 +185,7 @@ class ChainCell:
         bar = (round(self.rows.pin_y - self.pad_half, 3), round(self.rows.pin_y + self.pad_half, 3))
         canvas.box(layers.GATPOLY, min(round(placed.contact_x - self.pad_half, 3), placed.gates[0]), bar[0],
                    round(placed.gates[-1] + stage.length_um, 3), bar[1])
-        canvas.contact(placed.contact_x, self.rows.pin_y)
+        contact = canvas.contact(placed.contact_x, self.rows.pin_y)
 
         # Strips: sources to the rails, drains across the channel
         p_span = (round(rows_.p_bottom + rules["Cnt_c"], 3), round(p_top - rules["Cnt_c"], 3))
@@ -202,6 +203,7 @@ class ChainCell:
                     p_span[0] - (self.rows.pin_y + self.pin_half), rules["M1_b"])
         self._check(f"stage at {left} um NMOS contacts below the channel track",
                     (self.rows.pin_y - self.pin_half) - n_span[1], rules["M1_b"])
+        return contact
 
     def _link(self, canvas: Canvas, source: Placed, target: Placed):
         drain = source.strips[1]

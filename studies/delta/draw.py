@@ -14,12 +14,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
-from candidates import LONG_CHAINS, RESISTOR_CHAINS, Inverter, ResistorChain
+from candidates import LONG_CHAINS, RESISTOR_CHAINS, ResistorChain
 
 from imsep.layout import layers
 from imsep.layout.canvas import Box, Canvas, LayoutError, nm, snap_down, snap_up
-from imsep.layout.chain import ChainCell, Stage
-from imsep.layout.cwsp import Sizing, rows
+from imsep.layout.chain import ChainCell, Placed, Stage
 from imsep.paths import kit_root
 from imsep.rules import Rules, load_rules
 from imsep.template import Template, load_template
@@ -88,14 +87,6 @@ class Segment:
         return round(sum(self.low) / 2, 3), round(sum(self.high) / 2, 3)
 
 
-@dataclass(frozen=True)
-class Placed:
-    stage: Inverter
-    strips: tuple
-    gates: tuple
-    contact_x: float
-
-
 class ResistorCell:
     """The chain of candidates.ResistorChain on the CoreSite row.
 
@@ -116,14 +107,17 @@ class ResistorCell:
         self.rules = rules or load_rules()
         rules = self.rules
         self.inverters = chain.inverters
-        widest = Sizing(2, 1, max(s.pmos_um / s.fingers for s in self.inverters),
-                        max(s.nmos_um / s.fingers for s in self.inverters))
-        self.rows = rows(widest, self.template, rules)
-        self.strap_half = round(rules["Cnt_a"] / 2 + rules["M1_c1"], 3)
-        self.landing_half_x = round(rules["V1_a"] / 2 + rules["V1_c1"], 3)
-        self.pin_half = round(rules["V1_a"] / 2 + rules["V1_c"], 3)
-        self.pad_half = round(rules["Cnt_a"] / 2 + rules["Cnt_d"], 3)
-        self.end = round(rules["Cnt_a"] / 2 + rules["Cnt_c"], 3)
+
+        # The inverters are placed and drawn by the cell's own chain generator
+        self.row = ChainCell(self.name, [Stage(self.inverters[index].pmos_um, self.inverters[index].nmos_um,
+                                               self.inverters[index].length_um, self.inverters[index].fingers)
+                                         for index in self.ORDER], template=self.template, rules=rules)
+        self.rows = self.row.rows
+        self.strap_half = self.row.strap_half
+        self.landing_half_x = self.row.landing_half_x
+        self.pin_half = self.row.pin_half
+        self.pad_half = self.row.pad_half
+        self.end = self.row.end
         self.head = round(rules["Sal_e"] + rules["Cnt_a"] + rules["Cnt_d"], 3)
         self.rim = max(rules["Rppd_b"], rules["Rppd_d"])
 
@@ -131,24 +125,11 @@ class ResistorCell:
     # Placement
     # ------------------------------------------------------------------------
 
-    def pitch(self, stage: Inverter) -> float:
-        return round(stage.length_um + 2 * self.rules["Cnt_f"] + self.rules["Cnt_a"], 3)
-
     def place(self) -> list[Placed]:
-        rules = self.rules
-        margin = max(rules["Act_b"] / 2, rules["pSD_c"] - self.template.bands["psd_pmos"].overhang)
-        strip = snap_up(margin + self.end)
-        placed = {}
-        for index in self.ORDER:
-            stage = self.inverters[index]
-            pitch = self.pitch(stage)
-            strips = tuple(round(strip + k * pitch, 3) for k in range(stage.fingers + 1))
-            gates = tuple(round(strips[k] + rules["Cnt_f"] + rules["Cnt_a"] / 2, 3) for k in range(stage.fingers))
-            drain = strips[1]
-            contact = snap_down(min(gates[0] + stage.length_um / 2, drain - 2 * self.strap_half - rules["M1_b"]))
-            placed[index] = Placed(stage, strips, gates, contact)
-            strip = round(strips[-1] + 2 * self.end + rules["Act_b"], 3)
-        return [placed[index] for index in range(len(self.inverters))]
+        """The inverters in the order of the chain, placed left to right in ORDER."""
+        placed = self.row.place(snap_up(self.row.margin()))
+        by_index = dict(zip(self.ORDER, placed))
+        return [by_index[index] for index in range(len(self.inverters))]
 
     def stripes(self) -> tuple[tuple, tuple]:
         """y spans of the stripes of the lower and the upper segment."""
@@ -199,37 +180,8 @@ class ResistorCell:
         return canvas
 
     def _stage(self, canvas: Canvas, placed: Placed):
-        rules, rows_, stage = self.rules, self.rows, placed.stage
-        rails = self.template.rails
-        p_top = round(rows_.p_bottom + stage.pmos_um / stage.fingers, 3)
-        n_top = round(rows_.n_bottom + stage.nmos_um / stage.fingers, 3)
-        left, right = round(placed.strips[0] - self.end, 3), round(placed.strips[-1] + self.end, 3)
-
-        # Diffusion and gates
-        canvas.box(layers.ACTIV, left, rows_.p_bottom, right, p_top)
-        canvas.box(layers.ACTIV, left, rows_.n_bottom, right, n_top)
-        for gate in placed.gates:
-            canvas.box(layers.GATPOLY, gate, round(rows_.n_bottom - rules["Gat_c"], 3),
-                       round(gate + stage.length_um, 3), round(p_top + rules["Gat_c"], 3))
-
-        # Gate bar and its contact in the channel
-        pin_y = rows_.pin_y
-        canvas.box(layers.GATPOLY, min(round(placed.contact_x - self.pad_half, 3), placed.gates[0]),
-                   round(pin_y - self.pad_half, 3), round(placed.gates[-1] + stage.length_um, 3),
-                   round(pin_y + self.pad_half, 3))
-        canvas.strap([canvas.contact(placed.contact_x, pin_y)])
-
-        # Sources to the rails, drains across the channel
-        p_span = (round(rows_.p_bottom + rules["Cnt_c"], 3), round(p_top - rules["Cnt_c"], 3))
-        n_span = (round(rows_.n_bottom + rules["Cnt_c"], 3), round(n_top - rules["Cnt_c"], 3))
-        for index, x in enumerate(placed.strips):
-            upper = canvas.contact_column(x, *p_span)
-            lower = canvas.contact_column(x, *n_span)
-            if index % 2 == 0:
-                canvas.strap(upper, y1=rails[1][0])
-                canvas.strap(lower, y0=rails[0][0])
-            else:
-                canvas.strap(upper + lower)
+        # The gate contact gets its own Metal1, because the nets reach it on Metal2
+        canvas.strap([self.row.stage(canvas, placed)])
 
     def _segment(self, canvas: Canvas, segment: Segment, psd_floor: float | None):
         rules, w = self.rules, self.chain.width_um
