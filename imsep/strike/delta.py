@@ -127,11 +127,11 @@ def on_rail(time: np.ndarray, voltage: np.ndarray, rail: float, vdd: float, star
 
 
 def glitch_width(time: np.ndarray, voltage: np.ndarray, rail: float, vdd: float, onset: float,
-                 name: str = "node") -> float:
+                 name: str = "node", event: str = "strike") -> float:
     """Seconds from the crossing of VDD/2 away from the rail to the crossing back."""
     if rail not in (0.0, vdd):
         raise DeltaError(f"{name}: rail {rail:g} V is neither 0 nor VDD {vdd:g} V")
-    on_rail(time, voltage, rail, vdd, 0.0, onset, f"{name} before the strike")
+    on_rail(time, voltage, rail, vdd, 0.0, onset, f"{name} before the {event}")
     on_rail(time, voltage, rail, vdd, time[-1] - SETTLE, time[-1], f"{name} at the end of the run")
 
     leaving = rail == 0.0
@@ -146,7 +146,7 @@ def glitch_width(time: np.ndarray, voltage: np.ndarray, rail: float, vdd: float,
                          "expected one glitch")
     if not onset < away[0] < back[0]:
         raise DeltaError(f"{name} crosses VDD/2 at {away[0]:.4g} s and {back[0]:.4g} s, "
-                         f"not in that order after the strike at {onset:.4g} s")
+                         f"not in that order after the {event} at {onset:.4g} s")
     return back[0] - away[0]
 
 
@@ -213,14 +213,14 @@ def subcircuit_ports(netlist: Path) -> dict[str, list[str]]:
     return found
 
 
-def check_ports(netlist: Path) -> dict[str, list[str]]:
+def check_ports(netlist: Path, cells: dict[str, list[str]] = PORTS) -> dict[str, list[str]]:
     found = subcircuit_ports(netlist)
-    for cell, expected in PORTS.items():
+    for cell, expected in cells.items():
         if cell not in found:
             raise DeltaError(f"{netlist} defines no {cell}")
         if sorted(port.upper() for port in found[cell]) != sorted(expected):
             raise DeltaError(f"{netlist}: {cell} has ports {' '.join(found[cell])}, expected {' '.join(expected)}")
-    return {cell: found[cell] for cell in PORTS}
+    return {cell: found[cell] for cell in cells}
 
 
 def instance(name: str, cell: str, ports: list[str], **nets: str) -> str:
@@ -348,19 +348,35 @@ def setting(name: str) -> str:
     return value
 
 
+@dataclass(frozen=True)
+class Settings:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    temp: str
+    vdd: float
+
+
+def settings() -> Settings:
+    header, netlist = Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST"))
+    folder = Path(setting("SIGNOFF_DIR"))
+    corner, temp = setting("SIGNOFF_CORNER"), setting("SIGNOFF_TEMP")
+    try:
+        vdd = float(setting("SIGNOFF_VDD"))
+    except ValueError as error:
+        raise DeltaError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from error
+    for path, what in ((header, "corner header"), (netlist, "cell netlist")):
+        if not path.is_file():
+            raise DeltaError(f"{what} {path} is missing")
+    return Settings(header, netlist, folder, corner, temp, vdd)
+
+
 def main() -> int:
     try:
-        header, netlist = Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST"))
-        folder = Path(setting("SIGNOFF_DIR"))
-        corner, temp = setting("SIGNOFF_CORNER"), setting("SIGNOFF_TEMP")
-        try:
-            vdd = float(setting("SIGNOFF_VDD"))
-        except ValueError as error:
-            raise DeltaError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from error
-        for path, what in ((header, "corner header"), (netlist, "cell netlist")):
-            if not path.is_file():
-                raise DeltaError(f"{what} {path} is missing")
-        found = measure(folder, header, netlist, vdd, corner, temp, load_strike())
+        bench = settings()
+        found = measure(bench.folder, bench.header, bench.netlist, bench.vdd, bench.corner, bench.temp,
+                        load_strike())
     except (DeltaError, SpecError, KitMissing) as error:
         print(f"delta bench: {error}", file=sys.stderr)
         return 1
