@@ -20,7 +20,7 @@ LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DRAWING   := $(wildcard imsep/*.py imsep/layout/*.py) spec/template.toml
 
-.PHONY: library venv gds lef extract lib verilog views signoff pytest test study-flexcell study-delta probe-strike report-lib clean
+.PHONY: library venv gds lef extract lib verilog views signoff pytest test study-flexcell study-delta probe-strike probe-hold report-lib clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -84,6 +84,9 @@ test: pytest signoff
 
 probe-strike: extract venv
 	$(PYTHON) probes/strike/run.py
+
+probe-hold: extract venv
+	PYTHONPATH=. $(PYTHON) probes/hold/run.py --jobs 6
 
 report-lib: lib
 	$(PYTHON) -m imsep.characterise.report
