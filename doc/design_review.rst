@@ -205,12 +205,18 @@ The cases are listed in the following table.
        node of the off stack and coupling from AD through the gates at Y
        cause it.
      - high
-     - None yet. The element must be changed at that cause (device order
-       and sizes at Y, middle-node capacitance, load on Y or a keeper) while
-       it still holds ``cw_strike``. The probe is recorded in the plan's
-       Section 3.1 and is not in the project.
-     - Not covered. Open as ``imsep:spec:cwsp_hold_1``,
-       ``imsep:spec:cwsp_hold_2`` and ``plan:bench:cwsp_hold``.
+     - Not fixed yet. The ``cwsp_hold`` bench now measures the case in the
+       assembly (``signoff sim`` at 0fa39ab): 41.3 and 42.8% for
+       ``imsep_cwsp_1`` and 52.5 and 54.5% for ``imsep_cwsp_2`` at tt and
+       ss, Y held low worst. MOS capacitors on Y (an NMOS on VSS and a
+       PMOS on VDD, 2.5 and 6 um2 of gate on ``imsep_cwsp_1``, 4 and 8 um2
+       on ``imsep_cwsp_2``) brought the droops to 7.5 and 8.7% at most in
+       ``make probe-hold`` at ee07511. They need a new arrangement of the
+       cell, because Y and the AD pin share the channel track, and their
+       effect on ``cw_strike`` and on the Liberty is not measured yet.
+     - Not covered. Open as ``imsep:spec:cwsp_hold_1`` and
+       ``imsep:spec:cwsp_hold_2``, with the faults
+       ``imsep:faults:wide_glitch_1`` and ``_2`` unproven until then.
    * - H2
      - The A-to-Y enable delay of a CWSP cell depends on how long its start
        state was held. Characterised from an operating point, with Y pulled

@@ -39,7 +39,7 @@ The characteriser simulates the netlist that `signoff extract` writes, with the 
 
 The CWSP output is three-state (function `!A`, three_state `A^AD`). Its enable arcs from A and from AD start with Y pulled to the other rail, after the inputs have walked there from both low, because the inner node of the off stack keeps the charge of that walk, which moves the delay (case H2 of the design review). Its disable arcs give the time from the input's midpoint until the driver carries under 10% of its current into an output held at half the supply, and, as the transition, the fall of that current from 80% to 20%. The output capacitance is taken with the driver off. Internal energy is the supply's energy less leakage, less the load's C V2 on a rising output. The buffer `imsep_dly_1` has one combinational arc from A to X (positive unate) over the same grid, and leakage in both input states. Its X pin carries no capacitance of its own, because a driven output's load is in its tables. Constraints by bisection are not built yet, because no cell so far is clocked. `make report-lib` writes `reports/characterise.md`, which sets the figures beside the kit's `sg13g2_inv_1`, `sg13g2_inv_2` and `sg13g2_dlygate4sd3_1`.
 
-The `delta` bench (`benches/delta.sh`, run by `signoff` as a [[bench]] command on the extracted netlists at tt and ss) strikes the output of `sg13g2_inv_1` loaded by one `sg13g2_inv_1` with the design charge in both states, and measures the delay of `imsep_dly_1` driven by `sg13g2_inv_4` and loaded as in the protected assembly. Its figures are the `delta_cover` and `delta_excess` rows of the specification.
+The `delta` bench (`benches/delta.sh`, run by `signoff` as a [[bench]] command on the extracted netlists at tt and ss) strikes the output of `sg13g2_inv_1` loaded by one `sg13g2_inv_1` with the design charge in both states, and measures the delay of `imsep_dly_1` driven by `sg13g2_inv_4` and loaded as in the protected assembly. Its figures are the `delta_cover` and `delta_excess` rows of the specification. The `cwsp_hold` bench (`benches/cwsp_hold.sh`) drives both CWSP elements the same way, with a glitch on A as wide as the delay of its leading edge through `imsep_dly_1`, and gives the droop of Y for the `cwsp_hold_1` and `cwsp_hold_2` rows. `make probe-hold` runs that measurement with MOS capacitors added on Y and writes `reports/probe_hold.md`.
 
 ## 4. Tools
 
@@ -75,7 +75,7 @@ The folders are listed in the following table.
 | spec/           | locked template and hardening limits, characterisation grids |
 | signoff/        | sign-off configuration, locked limits and open items       |
 | lef/, lib/      | committed LEF abstracts and Liberty, equal to the build's  |
-| probes/, reports/ | strike probe, characterisation beside the kit, short reports |
+| probes/, reports/ | strike and hold probes, characterisation beside the kit, short reports |
 | studies/        | the flexcell study and the delay chain study for delta     |
 | tests/          | pytest, cases/ and faults/                                 |
 | doc/            | design review table: each case, its fix and its coverage   |

@@ -55,3 +55,16 @@ The Liberty views are characterised by `make lib` from the extracted netlist, as
 | Y capacitance, driver off (fF)      | 15.52            | 15.59            |                  |                  |
 | Y energy from AD, rise plus fall (fJ) | 25.64          | 19.76            | 3.25             | 2.74             |
 | Leakage by state (pW)               | 287 to 434       | 242 to 2598      | 44 to 82         | 135 to 478       |
+
+## 6. Hold through a glitch
+
+The `cwsp_hold` bench drives A from the P* inverter (`sg13g2_inv_4`) and AD from A through the extracted imsep_dly_1, with the input of `sg13g2_xnor2_1` on Y as the CW load. A carries a glitch as wide as the delay of its leading edge through imsep_dly_1. The droops of Y in percent of VDD are given in the following table. They come from `signoff sim signoff/imsep.toml cwsp_hold` at tt and ss at commit 0fa39ab on 2026-12-22 at 21:02 UTC.
+
+| Corner            | Glitch, Y high / Y low (ps) | Droop, Y high (%) | Droop, Y low (%) |
+|-------------------|-----------------------------|-------------------|------------------|
+| tt, 1.20 V, 25 C  | 457.9 / 474.3               | 24.8              | 41.3             |
+| ss, 1.08 V, 125 C | 765.7 / 754.1               | 24.9              | 42.8             |
+
+The element as drawn misses the limit of 10% (`cwsp_hold_1`), and Y held low is the worse state. When the glitch ends, the device at Y that AD turns on joins Y to the middle node of the off stack. The outer device gated by A has just charged that node to the other rail, so the two share their charge. Swapping the two devices of each stack would not help, because the middle node would then share with Y during the glitch instead. That is reasoned, not simulated.
+
+A probe (`make probe-hold`, `reports/probe_hold.md`, at commit ee07511) adds MOS capacitors on Y to the extracted cell: an NMOS on VSS, which holds charge while Y is high, and a PMOS on VDD, which holds it while Y is low. With 2.5 um2 NMOS and 6 um2 PMOS of gate area, both with L = 1 um, the droops fell to 7.4 / 4.5% at tt and 7.5 / 4.6% at ss (Y high / Y low), against 23.8 / 39.0% at tt and 24.1 / 40.7% at ss as drawn in the same probe. The probe did not rerun the strike probe or the characterisation with the capacitors. These capacitors are not drawn yet, because Y and the AD pin share the channel track at the cell's right end, so the layout must be arranged anew. Until then the row stays open.

@@ -57,3 +57,16 @@ The Liberty views `lib/imsep_tt_1p20V_25C.lib` and `lib/imsep_ss_1p08V_125C.lib`
 | Leakage by state (pW)               | 573 to 868       | 483 to 5196      | 87 to 165        | 270 to 955       |
 
 The element drives like `sg13g2_inv_2` at this load, with five times its input capacitance and eight times its area. The A pin (about 30 fF) is the load that the assembly's P* driver and `imsep_dly_1` see.
+
+## 5. Hold through a glitch
+
+The `cwsp_hold` bench drives A from the P* inverter (`sg13g2_inv_4`) and AD from A through the extracted imsep_dly_1, with the input of `sg13g2_xnor2_1` on Y as the CW load. A carries a glitch as wide as the delay of its leading edge through imsep_dly_1. The droops of Y in percent of VDD are given in the following table. They come from `signoff sim signoff/imsep.toml cwsp_hold` at tt and ss at commit 0fa39ab on 2026-12-22 at 21:02 UTC.
+
+| Corner            | Glitch, Y high / Y low (ps) | Droop, Y high (%) | Droop, Y low (%) |
+|-------------------|-----------------------------|-------------------|------------------|
+| tt, 1.20 V, 25 C  | 477.0 / 494.9               | 30.1              | 52.5             |
+| ss, 1.08 V, 125 C | 794.1 / 787.5               | 30.7              | 54.5             |
+
+The element as drawn misses the limit of 10% (`cwsp_hold_2`), and Y held low is the worse state. When the glitch ends, the device at Y that AD turns on joins Y to the middle node of the off stack. The outer device gated by A has just charged that node to the other rail, so the two share their charge. Swapping the two devices of each stack would not help, because the middle node would then share with Y during the glitch instead. That is reasoned, not simulated.
+
+A probe (`make probe-hold`, `reports/probe_hold.md`, at commit ee07511) adds MOS capacitors on Y to the extracted cell: an NMOS on VSS, which holds charge while Y is high, and a PMOS on VDD, which holds it while Y is low. With 4 um2 NMOS and 8 um2 PMOS of gate area, both with L = 1 um, the droops fell to 8.7 / 5.8% at tt and 8.7 / 6.0% at ss (Y high / Y low), against 29.4 / 50.9% at tt and 30.1 / 53.0% at ss as drawn in the same probe. The probe did not rerun the strike probe or the characterisation with the capacitors. These capacitors are not drawn yet, because Y and the AD pin share the channel track at the cell's right end, so the layout must be arranged anew. Until then the row stays open.
