@@ -30,12 +30,16 @@ RISE_EDGE      = 6e-9
 DELAY_STOP     = 11e-9
 DELAY_NODES    = ["in", "pstar", "p"]
 
+# Ports of every cell that the strike benches instantiate
 PORTS = {
-    "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"],
-    "sg13g2_inv_4": ["Y", "A", "VDD", "VSS"],
-    "imsep_dly_1":  ["A", "X", "VDD", "VSS"],
-    "imsep_cwsp_2": ["A", "AD", "Y", "VDD", "VSS"],
+    "sg13g2_inv_1":   ["Y", "A", "VDD", "VSS"],
+    "sg13g2_inv_4":   ["Y", "A", "VDD", "VSS"],
+    "sg13g2_xnor2_1": ["Y", "A", "B", "VDD", "VSS"],
+    "imsep_dly_1":    ["A", "X", "VDD", "VSS"],
+    "imsep_cwsp_1":   ["A", "AD", "Y", "VDD", "VSS"],
+    "imsep_cwsp_2":   ["A", "AD", "Y", "VDD", "VSS"],
 }
+CELLS = ("sg13g2_inv_1", "sg13g2_inv_4", "imsep_dly_1", "imsep_cwsp_2")
 
 
 class DeltaError(RuntimeError):
@@ -213,9 +217,10 @@ def subcircuit_ports(netlist: Path) -> dict[str, list[str]]:
     return found
 
 
-def check_ports(netlist: Path, cells: dict[str, list[str]] = PORTS) -> dict[str, list[str]]:
+def check_ports(netlist: Path, cells: tuple[str, ...] = CELLS) -> dict[str, list[str]]:
     found = subcircuit_ports(netlist)
-    for cell, expected in cells.items():
+    for cell in cells:
+        expected = PORTS[cell]
         if cell not in found:
             raise DeltaError(f"{netlist} defines no {cell}")
         if sorted(port.upper() for port in found[cell]) != sorted(expected):

@@ -23,13 +23,7 @@ STOP           = 5e-9
 RUNS           = 4
 WIDTH_SLACK    = 0.5e-12
 
-PORTS = {
-    "imsep_cwsp_1":   ["A", "AD", "Y", "VDD", "VSS"],
-    "imsep_cwsp_2":   ["A", "AD", "Y", "VDD", "VSS"],
-    "imsep_dly_1":    ["A", "X", "VDD", "VSS"],
-    "sg13g2_inv_4":   ["Y", "A", "VDD", "VSS"],
-    "sg13g2_xnor2_1": ["Y", "A", "B", "VDD", "VSS"],
-}
+CELLS = ("imsep_cwsp_1", "imsep_cwsp_2", "imsep_dly_1", "sg13g2_inv_4", "sg13g2_xnor2_1")
 
 
 class HoldError(DeltaError):
@@ -129,7 +123,7 @@ def assembly(ports: dict[str, list[str]], cell: str, tag: str, source: str) -> l
 def deck(title: str, name: str, header: Path, netlist: Path, vdd: float,
          inputs: dict[tuple[str, str], float] | None) -> str:
     """Step copies of every element, and its held copies when inputs gives their pulses."""
-    ports = check_ports(netlist, PORTS)
+    ports = check_ports(netlist, CELLS)
     lines = head(title, header, netlist, vdd)
     for index, cell in ELEMENTS.items():
         lines += ["", f"* {cell}, full step for the imsep_dly_1 delays",
