@@ -377,17 +377,21 @@ def settings() -> Settings:
     return Settings(header, netlist, folder, corner, temp, vdd)
 
 
-def main() -> int:
+def command(bench_name: str, work, errors: tuple = ()) -> int:
+    """Run a bench's work under signoff's settings and print its figures, or fail with its error."""
     try:
-        bench = settings()
-        found = measure(bench.folder, bench.header, bench.netlist, bench.vdd, bench.corner, bench.temp,
-                        load_strike())
-    except (DeltaError, SpecError, KitMissing) as error:
-        print(f"delta bench: {error}", file=sys.stderr)
+        found = work(settings())
+    except (DeltaError, KitMissing, *errors) as error:
+        print(f"{bench_name} bench: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.3f}")
     return 0
+
+
+def main() -> int:
+    return command("delta", lambda bench: measure(bench.folder, bench.header, bench.netlist, bench.vdd,
+                                                  bench.corner, bench.temp, load_strike()), (SpecError,))
 
 
 if __name__ == "__main__":

@@ -8,9 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from imsep.paths import KitMissing
-from imsep.strike.delta import (RAMP_20_80, SETTLE, DeltaError, Waveforms, check_ports, control, delay,
-                                glitch_width, head, instance, on_rail, settings, simulate)
+from imsep.strike.delta import (RAMP_20_80, SETTLE, DeltaError, Waveforms, check_ports, command, control, delay,
+                                glitch_width, head, instance, on_rail, simulate)
 
 ELEMENTS       = {"1": "imsep_cwsp_1", "2": "imsep_cwsp_2"}
 STATES         = ["high", "low"]
@@ -257,16 +256,11 @@ def figures(result: Result) -> dict[str, float]:
 # ----------------------------------------------------------------------------
 
 def main() -> int:
-    try:
-        bench = settings()
+    def work(bench):
         where = f"at {bench.corner}, {bench.vdd:g} V, {bench.temp} C"
-        found = figures(calibrate(bench.folder, bench.header, bench.netlist, bench.vdd, where))
-    except (DeltaError, KitMissing) as error:
-        print(f"cwsp_hold bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.3f}")
-    return 0
+        return figures(calibrate(bench.folder, bench.header, bench.netlist, bench.vdd, where))
+
+    return command("cwsp_hold", work)
 
 
 if __name__ == "__main__":

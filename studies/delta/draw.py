@@ -303,15 +303,20 @@ class ResistorCell:
 # Kit DRC and LVS
 # ----------------------------------------------------------------------------
 
+def fresh(folder: Path):
+    """The folder, with the files of an earlier run taken out."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*"):
+        if old.is_file():
+            old.unlink()
+
+
 def drc(gds: Path, folder: Path) -> dict:
     """Kit DRC, main and extra decks without density. Returns rules checked and markers by rule."""
     deck = kit_root() / TECH / "drc" / "run_drc.py"
     if not deck.is_file():
         raise DrawError(f"kit DRC {deck} is missing")
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*"):
-        if old.is_file():
-            old.unlink()
+    fresh(folder)
     log = folder / "run_drc.out"
     started = time.monotonic()
     with log.open("w") as out:
@@ -350,10 +355,7 @@ def lvs(gds: Path, cell: str, schematic: Path | None, folder: Path) -> dict:
     deck = kit_root() / TECH / "lvs" / "run_lvs.py"
     if not deck.is_file():
         raise DrawError(f"kit LVS {deck} is missing")
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("*"):
-        if old.is_file():
-            old.unlink()
+    fresh(folder)
     command = [PYTHON_EDA, str(deck), f"--layout={gds}", f"--topcell={cell}", f"--run_dir={folder}"]
     command.append(f"--netlist={schematic}" if schematic else "--net_only")
     log = folder / "run_lvs.out"
