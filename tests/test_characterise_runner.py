@@ -78,7 +78,7 @@ def test_flat_output_names_cell_arc_and_corner():
                        "i(va)": 0 * time, "i(vad)": 0 * time, "i(vvdd)": 0 * time})
     runs = {bench.name: (bench, [flat] * len(bench.points))}
     with pytest.raises(cwsp.CwspError, match=f"imsep_cwsp_2 at tt, {bench.name}: "):
-        cwsp.model("imsep_cwsp_2", 58.06, runs, [], TT, GRID)
+        cwsp.model("imsep_cwsp_2", 85.28, runs, [], TT, GRID)
 
 
 def test_failed_job_is_named():

@@ -16,17 +16,21 @@ from imsep.layout.cwsp import CwspCell, Sizing
 
 from drawn import Drawn
 
-# Width in um, then total gate width in um of each series device
+# Width in um, total gate width in um of each series device, and the gate
+# area in um2 of the NMOS and PMOS capacitors on Y with their finger count
 CELLS = {
-    "imsep_cwsp_1": {"width": 8.64,  "pmos": 8.015, "nmos": 4.02},
-    "imsep_cwsp_2": {"width": 15.36, "pmos": 16.03, "nmos": 8.04},
+    "imsep_cwsp_1": {"width": 12.96, "pmos": 8.015, "nmos": 4.02,
+                     "cap_nmos": 3.168, "cap_pmos": 4.092, "cap_fingers": 3},
+    "imsep_cwsp_2": {"width": 22.56, "pmos": 16.03, "nmos": 8.04,
+                     "cap_nmos": 5.376, "cap_pmos": 6.944, "cap_fingers": 4},
 }
 HEIGHT  = 3.78
 SIGNALS = ("A", "AD", "Y")
 PINS    = ("A", "AD", "VDD", "VSS", "Y")
 STEP_NM = 5
 
-BASE = Sizing(pmos_fingers=7, nmos_fingers=6, pmos_finger_um=1.145, nmos_finger_um=0.67)
+BASE = Sizing(pmos_fingers=7, nmos_fingers=6, pmos_finger_um=1.145, nmos_finger_um=0.67,
+              cap_fingers=3, cap_length_um=1.1, cap_pmos_um=1.24, cap_nmos_um=0.96)
 
 
 @pytest.fixture(scope="module", params=sorted(CELLS))
@@ -146,10 +150,30 @@ def test_gate_width(drawn, pin):
         assert abs(sum(widths) - expected) <= STEP_NM * len(widths), (kind, sum(widths))
 
 
+def driven_poly(cell, pin: str):
+    cuts = cell.region(layers.CONT).interacting(db.Region(cell.pin(pin)))
+    return cell.region(layers.GATPOLY).merged().interacting(cuts)
+
+
 def test_inputs_apart(drawn):
-    _, cell = drawn
+    name, cell = drawn
     poly = cell.region(layers.GATPOLY).merged()
-    assert poly.count() == 2
+    a, ad, y = (driven_poly(cell, pin) for pin in ("A", "AD", "Y"))
+    assert (a.count(), ad.count(), y.count()) == (1, 1, CELLS[name]["cap_fingers"])
+    assert (a & ad).is_empty() and (a & y).is_empty() and (ad & y).is_empty()
+    assert poly.count() == 2 + CELLS[name]["cap_fingers"]
+
+
+# The capacitors' gates hang on Y and their diffusion lies on the rails, so
+# the only poly that Y drives is theirs; LVS checks the rail side.
+def test_capacitor_area(drawn):
+    name, cell = drawn
+    channels = driven_poly(cell, "Y") & cell.region(layers.ACTIV)
+    nwell = cell.region(layers.NWELL)
+    areas = {"cap_pmos": channels.interacting(nwell).area(),
+             "cap_nmos": channels.not_interacting(nwell).area()}
+    for kind, area in areas.items():
+        assert area == nm(CELLS[name][kind]) * 1000, (kind, area)
 
 
 # ----------------------------------------------------------------------------
@@ -167,7 +191,10 @@ def sized(**change) -> Sizing:
     {"nmos_finger_um": 0.96},
     {"pmos_fingers": 3, "nmos_fingers": 3},
     {"pmos_fingers": 3, "nmos_fingers": 1},
-], ids=["p-short", "p-tall", "n-short", "n-tall", "3-3", "3-1"])
+    {"cap_fingers": 1},
+    {"cap_length_um": 0.3},
+    {"cap_pmos_um": 0.3, "cap_nmos_um": 0.3},
+], ids=["p-short", "p-tall", "n-short", "n-tall", "3-3", "3-1", "cap-1", "cap-short", "cap-narrow"])
 def test_sizing_fits(template, rules, change):
     canvas = CwspCell("fits", sized(**change), template, rules).draw()
     assert nm(canvas.width) % nm(template.site_width) == 0
@@ -182,7 +209,17 @@ def test_sizing_fits(template, rules, change):
     {"pmos_fingers": 3, "nmos_fingers": 0},
     {"pmos_fingers": 1, "nmos_fingers": 1},
     {"pmos_fingers": 2, "nmos_fingers": 2},
-], ids=["p-short", "p-tall", "n-short", "n-tall", "3-4", "3-0", "1-1", "2-2"])
+    {"pmos_fingers": 2, "nmos_fingers": 1},
+    {"cap_fingers": 0},
+    {"cap_length_um": 0.295},
+    {"cap_length_um": 1.102},
+    {"cap_pmos_um": 1.245},
+    {"cap_pmos_um": 0.295},
+    {"cap_nmos_um": 0.965},
+    {"cap_nmos_um": 0.295},
+], ids=["p-short", "p-tall", "n-short", "n-tall", "3-4", "3-0", "1-1", "2-2", "2-1",
+        "cap-none", "cap-short", "cap-off-grid", "cap-p-tall", "cap-p-narrow", "cap-n-tall",
+        "cap-n-narrow"])
 def test_sizing_refused(template, rules, change):
     with pytest.raises(LayoutError):
         CwspCell("refused", sized(**change), template, rules).draw()

@@ -14,6 +14,12 @@ INPUTS  = ("A", "AD")
 OUTPUT  = "Y"
 EDGES   = ("rise", "fall")
 
+# Largest current that the source on Y may still draw at the end of a float
+# run. With A and AD apart only leakage and the charging of the middle nodes
+# flow, below 0.6 uA in the runs of imsep_cwsp_2; a stack that drove Y would
+# draw its drive current, near a milliampere.
+FLOAT_CURRENT = 10e-6
+
 
 class CwspError(RuntimeError):
     pass
@@ -102,6 +108,15 @@ def disabled(bench: Bench, wave: Wave, corner: Corner, grid: Grid) -> dict:
             "slew": measure.release_slew(wave.time, current, grid.slew_lower_pct, grid.slew_upper_pct, after=EDGE)}
 
 
+def floated(wave: Wave, corner: Corner) -> float:
+    """Capacitance of Y with A and AD apart; raises unless Y floats at the end."""
+    standing = wave[f"i(v{OUTPUT.lower()})"][-1]
+    if not abs(standing) <= FLOAT_CURRENT:
+        raise CwspError(f"{OUTPUT} still draws {standing:.3g} A at the end, more than "
+                        f"{FLOAT_CURRENT:g} A, so it is driven and does not float")
+    return measure.capacitance(charge(wave, OUTPUT), corner.vdd)
+
+
 def toggled(bench: Bench, wave: Wave, corner: Corner) -> float:
     """Supply energy of an input move that leaves the output standing."""
     output = wave[f"v({OUTPUT.lower()})"]
@@ -159,7 +174,7 @@ def model(cell: str, area: float, runs: dict, leakage: list, corner: Corner, gri
         pins.append(Pin(pin, "input", ((caps["rise"] + caps["fall"]) / 2, caps["rise"], caps["fall"]), powers=[power]))
 
     # Output capacitance with the driver off
-    floating = {edge: [each(f"float_{state}_{edge}", lambda b, p, w: measure.capacitance(charge(w, OUTPUT), corner.vdd))[0]
+    floating = {edge: [each(f"float_{state}_{edge}", lambda b, p, w: floated(w, corner))[0]
                        for state in ("01", "10")] for edge in EDGES}
     rise, fall = (sum(floating[edge]) / 2 for edge in EDGES)
     output_pin.capacitance = ((rise + fall) / 2, rise, fall)

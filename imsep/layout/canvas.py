@@ -189,16 +189,18 @@ class Canvas:
 class FingerRow:
     """Gates at the contacted pitch with shared, contacted diffusion strips.
 
-    Strip j lies left of gate j, so a row of n gates has strips 0 to n.
+    Strip j lies left of gate j, so a row of n gates has strips 0 to n. The
+    gate length is the kit's least unless the row is given one.
     """
 
     origin: float
     gates: int
     rules: Rules
+    gate_length: float | None = None
 
     @property
     def length(self) -> float:
-        return self.rules["Gat_a"]
+        return self.rules["Gat_a"] if self.gate_length is None else self.gate_length
 
     @property
     def pitch(self) -> float:

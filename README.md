@@ -8,11 +8,11 @@ Every cell is drawn by the project's own generator, on the kit's `CoreSite` (0.4
 
 | Cell           | Pins      | Function                                   | Size (um)    | Area (um2) | W per series PMOS, NMOS (um) |
 |----------------|-----------|--------------------------------------------|--------------|------------|------------------------------|
-| imsep_cwsp_1   | A, AD, Y  | Y = !A when A = AD, otherwise Y floats     | 8.64 x 3.78  | 32.66      | 8.015, 4.02                  |
-| imsep_cwsp_2   | A, AD, Y  | as imsep_cwsp_1, twice every width         | 15.36 x 3.78 | 58.06      | 16.03, 8.04                  |
+| imsep_cwsp_1   | A, AD, Y  | Y = !A when A = AD, otherwise Y floats     | 12.96 x 3.78 | 48.99      | 8.015, 4.02                  |
+| imsep_cwsp_2   | A, AD, Y  | as imsep_cwsp_1, twice the stack widths    | 22.56 x 3.78 | 85.28      | 16.03, 8.04                  |
 | imsep_dly_1    | A, X      | X = A delayed by delta                     | 5.76 x 3.78  | 21.77      | see its notes                |
 
-The sizes and areas of the CWSP cells are the `lef` and `area_um2` figures of `signoff run` in the CI run of commit b566b9f on 2026-12-22, and those of imsep_dly_1 the same figures in the run of commit 9200587. The rest of the plan's cells (recompute flip-flop, equivalence checker, voters, triplicated flip-flop, delay ladder, fill and tap) are not drawn yet. Each stands as a row in `signoff/pending`. The notes of each cell (`cells/NAME/notes.md`) give its design, its sizes and its measurements.
+The CWSP cells carry MOS capacitors on Y, which hold Y through a glitch of delta (case H1 of the design review). Their sizes and areas are the `lef` and `area_um2` figures of `signoff run`, and each cell's notes name the run; those of imsep_dly_1 are the same figures in the run of commit 9200587. The rest of the plan's cells (recompute flip-flop, equivalence checker, voters, triplicated flip-flop, delay ladder, fill and tap) are not drawn yet. Each stands as a row in `signoff/pending`. The notes of each cell (`cells/NAME/notes.md`) give its design, its sizes and its measurements.
 
 ## 2. Build and test
 
@@ -37,7 +37,7 @@ The build steps are given in the following table. The committed views are copies
 
 The characteriser simulates the netlist that `signoff extract` writes, with the kit's models loaded as `signoff` loads them, at the tt and ss corners of the locked limits. The grids and thresholds are in `spec/characterisation.toml`: 5 input slews by 5 loads, delays at 50% and slews from 20% to 80% of the swing. The input edge is a straight ramp, which each Liberty file states as its default `normalized_driver_waveform`. Each ngspice process runs one arc's points in its own folder under build/characterise/, on one thread, and the processes are spread over `nproc` workers. A measurement that fails stops the build and names the cell, the arc and the corner. The characteriser prints its run count and wall time for each corner.
 
-The CWSP output is three-state (function `!A`, three_state `A^AD`). Its enable arcs from A and from AD start with Y pulled to the other rail, after the inputs have walked there from both low, because the inner node of the off stack keeps the charge of that walk, which moves the delay (case H2 of the design review). Its disable arcs give the time from the input's midpoint until the driver carries under 10% of its current into an output held at half the supply, and, as the transition, the fall of that current from 80% to 20%. The output capacitance is taken with the driver off. Internal energy is the supply's energy less leakage, less the load's C V2 on a rising output. The buffer `imsep_dly_1` has one combinational arc from A to X (positive unate) over the same grid, and leakage in both input states. Its X pin carries no capacitance of its own, because a driven output's load is in its tables. Constraints by bisection are not built yet, because no cell so far is clocked. `make report-lib` writes `reports/characterise.md`, which sets the figures beside the kit's `sg13g2_inv_1`, `sg13g2_inv_2` and `sg13g2_dlygate4sd3_1`.
+The CWSP output is three-state (function `!A`, three_state `A^AD`). Its enable arcs from A and from AD start with Y pulled to the other rail, after the inputs have walked there from both low, because the inner node of the off stack keeps the charge of that walk, which moves the delay (case H2 of the design review). Its disable arcs give the time from the input's midpoint until the driver carries under 10% of its current into an output held at half the supply, and, as the transition, the fall of that current from 80% to 20%. The output capacitance is taken with the driver off. Those runs also check that Y floats: the build fails if the source that moves Y still draws more than 10 uA at the end of the run. Internal energy is the supply's energy less leakage, less the load's C V2 on a rising output. The buffer `imsep_dly_1` has one combinational arc from A to X (positive unate) over the same grid, and leakage in both input states. Its X pin carries no capacitance of its own, because a driven output's load is in its tables. Constraints by bisection are not built yet, because no cell so far is clocked. `make report-lib` writes `reports/characterise.md`, which sets the figures beside the kit's `sg13g2_inv_1`, `sg13g2_inv_2` and `sg13g2_dlygate4sd3_1`.
 
 The `delta` bench (`benches/delta.sh`, run by `signoff` as a [[bench]] command on the extracted netlists at tt and ss) strikes the output of `sg13g2_inv_1` loaded by one `sg13g2_inv_1` with the design charge in both states, and measures the delay of `imsep_dly_1` driven by `sg13g2_inv_4` and loaded as in the protected assembly. Its figures are the `delta_cover` and `delta_excess` rows of the specification. The `cwsp_hold` bench (`benches/cwsp_hold.sh`) drives both CWSP elements the same way, with a glitch on A as wide as the delay of its leading edge through `imsep_dly_1`, and gives the droop of Y for the `cwsp_hold_1` and `cwsp_hold_2` rows. `make probe-hold` runs that measurement with MOS capacitors added on Y and writes `reports/probe_hold.md`.
 
