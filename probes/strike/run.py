@@ -242,7 +242,8 @@ def main():
         sections.append(paragraph(
             f"{', '.join(f'{cell} at {corner}' for cell, corner in failing)}",
             f"{'does' if len(failing) == 1 else 'do'} not hold the design charge.",
-            "This is recorded as a finding of the probe, and the cells are unchanged."))
+            "This is recorded as a finding of the probe. Only imsep_cwsp_2 may drive CW, as the notes of",
+            "imsep_cwsp_1 state."))
     sections += [
         "## 3. Hand comparison",
         paragraph(
@@ -255,7 +256,7 @@ def main():
                "Upset / balance"], hand_rows),
         paragraph(
             "The wiring capacitance on Y absorbs little charge on its own, as the next table shows. Drain",
-            "junction capacitance is not included in it."),
+            "junction capacitance and the gate capacitance of the MOS capacitors on Y are not included in it."),
         table(["Cell", "Wiring C on Y (fF)", "C * VDD/2 at ss (fC)", "C * VDD/2 at tt (fC)"], wiring_rows),
     ]
     if contradictions:
@@ -266,9 +267,9 @@ def main():
     else:
         sections.append(paragraph(
             f"Every simulated critical charge lies above its balance charge, by {(min(ratios) - 1) * 100:.0f} %",
-            f"to {(max(ratios) - 1) * 100:.0f} % at the upset end of its bracket. The wiring charge is small,",
-            "so the critical charge is set mainly by the current that the on stack delivers at VDD/2 against",
-            "the strike peak."))
+            f"to {(max(ratios) - 1) * 100:.0f} % at the upset end of its bracket. The balance counts only the",
+            "current that the on stack delivers at VDD/2. The rest is charge that the capacitance on Y takes",
+            "up, and as the wiring takes little, most of it goes into the gates of the MOS capacitors."))
     sections += [
         "## 4. Run",
         paragraph("The figures in this report were made by the run below. Decks and ngspice logs are kept in",

@@ -20,16 +20,18 @@ The pins are listed in the following table.
 
 ## 3. Devices and layout
 
-The sizes are given in the following table. The channel length is 0.13 um throughout.
+The two MOS capacitors on Y hold Y through a glitch of delta (Section 6). The sizes are given in the following table. The channel length is 0.13 um in the stacks.
 
-| Device       | Gate | Fingers | Finger W (um) | Total W (um) |
-|--------------|------|---------|---------------|--------------|
-| XP0, outer   | A    | 7       | 1.145         | 8.015        |
-| XP1, at Y    | AD   | 7       | 1.145         | 8.015        |
-| XN1, at Y    | AD   | 6       | 0.67          | 4.02         |
-| XN0, outer   | A    | 6       | 0.67          | 4.02         |
+| Device          | Gate | Source and drain | Fingers | Finger W (um) | Total W (um) | L (um) | Gate area (um2) |
+|-----------------|------|------------------|---------|---------------|--------------|--------|-----------------|
+| XP0, outer      | A    | VDD, mp          | 7       | 1.145         | 8.015        | 0.13   | 1.04            |
+| XP1, at Y       | AD   | mp, Y            | 7       | 1.145         | 8.015        | 0.13   | 1.04            |
+| XN1, at Y       | AD   | mn, Y            | 6       | 0.67          | 4.02         | 0.13   | 0.52            |
+| XN0, outer      | A    | VSS, mn          | 6       | 0.67          | 4.02         | 0.13   | 0.52            |
+| XCN, capacitor  | Y    | VSS              | 3       | 0.96          | 2.88         | 1.1    | 3.17            |
+| XCP, capacitor  | Y    | VDD              | 3       | 1.24          | 3.72         | 1.1    | 4.09            |
 
-The cell is 8.64 x 3.78 um (18 CoreSite sites, 32.66 um2). It is drawn by the same generator as imsep_cwsp_2 (`imsep.layout.cwsp`), with the A-gated fingers left, the AD-gated fingers right and Via1 landings of A, AD and Y on routing tracks. The schematic is written by hand, and the LEF is written by Magic's `lef write -nomaster` from the GDS, which passes `signoff`'s `lef` check. The kit's `sg13g2_einvn_8` has 8.96 um per series PMOS and 5.92 um per series NMOS in 39.92 um2.
+The cell is 12.96 x 3.78 um (27 CoreSite sites, 48.99 um2); it was 8.64 x 3.78 um (32.66 um2) before the capacitors. It is drawn by the same generator as imsep_cwsp_2 (`imsep.layout.cwsp`), with the A-gated fingers left, the AD-gated fingers right, the capacitors right of the stacks and Via1 landings of A, AD and Y on routing tracks. The schematic is written by hand, and the LEF is written by Magic's `lef write -nomaster` from the GDS, which passes `signoff`'s `lef` check. The kit's `sg13g2_einvn_8` has 8.96 um per series PMOS and 5.92 um per series NMOS in 39.92 um2.
 
 ## 4. Strike probe
 
@@ -58,13 +60,15 @@ The Liberty views are characterised by `make lib` from the extracted netlist, as
 
 ## 6. Hold through a glitch
 
-The `cwsp_hold` bench drives A from the P* inverter (`sg13g2_inv_4`) and AD from A through the extracted imsep_dly_1, with the input of `sg13g2_xnor2_1` on Y as the CW load. A carries a glitch as wide as the delay of its leading edge through imsep_dly_1. The droops of Y in percent of VDD are given in the following table. They come from `signoff sim signoff/imsep.toml cwsp_hold` at tt and ss at commit 0fa39ab on 2026-12-22 at 21:02 UTC.
+The `cwsp_hold` bench drives A from the P* inverter (`sg13g2_inv_4`) and AD from A through the extracted imsep_dly_1, with the input of `sg13g2_xnor2_1` on Y as the CW load. A carries a glitch as wide as the delay of its leading edge through imsep_dly_1. The droops of Y in percent of VDD, before and after the MOS capacitors were drawn, are given in the following table. The figures before come from `signoff sim signoff/imsep.toml cwsp_hold` at commit 0fa39ab on 2026-12-22 at 21:02 UTC. The figures after come from `signoff run signoff/imsep.toml` at commit de7f0c3 on 2026-12-22, which ended at 22:30 UTC. The glitch is the delay of imsep_dly_1 in the same run, so it moves with the load that the cell puts on AD.
 
-| Corner            | Glitch, Y high / Y low (ps) | Droop, Y high (%) | Droop, Y low (%) |
-|-------------------|-----------------------------|-------------------|------------------|
-| tt, 1.20 V, 25 C  | 457.9 / 474.3               | 24.8              | 41.3             |
-| ss, 1.08 V, 125 C | 765.7 / 754.1               | 24.9              | 42.8             |
+| Corner            | Glitch before, Y high / low (ps) | Glitch after (ps) | Droop Y high, before / after (%) | Droop Y low, before / after (%) |
+|-------------------|---------------|---------------|------------------|-----------------|
+| tt, 1.20 V, 25 C  | 457.9 / 474.3 | 462.0 / 478.0 | 24.8 / 7.26     | 41.3 / 5.81    |
+| ss, 1.08 V, 125 C | 765.7 / 754.1 | 771.3 / 759.6 | 24.9 / 7.43     | 42.8 / 5.94    |
 
-The element as drawn misses the limit of 10% (`cwsp_hold_1`), and Y held low is the worse state. When the glitch ends, the device at Y that AD turns on joins Y to the middle node of the off stack. The outer device gated by A has just charged that node to the other rail, so the two share their charge. Swapping the two devices of each stack would not help, because the middle node would then share with Y during the glitch instead. That is reasoned, not simulated.
+The limit is 10% (`cwsp_hold_1`). Before the change the element missed it, with Y held low the worse state. When the glitch ends, the device at Y that AD turns on joins Y to the middle node of the off stack. The outer device gated by A has just charged that node to the other rail, so the two share their charge. Swapping the two devices of each stack would not help, because the middle node would then share with Y during the glitch instead. That is reasoned, not simulated.
 
-A probe (`make probe-hold`, `reports/probe_hold.md`, at commit ee07511) adds MOS capacitors on Y to the extracted cell: an NMOS on VSS, which holds charge while Y is high, and a PMOS on VDD, which holds it while Y is low. With 2.5 um2 NMOS and 6 um2 PMOS of gate area, both with L = 1 um, the droops fell to 7.4 / 4.5% at tt and 7.5 / 4.6% at ss (Y high / Y low), against 23.8 / 39.0% at tt and 24.1 / 40.7% at ss as drawn in the same probe. The probe did not rerun the strike probe or the characterisation with the capacitors. These capacitors are not drawn yet, because Y and the AD pin share the channel track at the cell's right end, so the layout must be arranged anew. Until then the row stays open.
+The fix adds charge on Y rather than taking it from the middle nodes: an NMOS capacitor on VSS, which holds Y high, and a PMOS capacitor on VDD, which holds Y low (Section 3). A probe (`make probe-hold`, `reports/probe_hold.md`, at commit ee07511) sized them first, with schematic capacitors of L = 1 um on the extracted cell: 2.5 um2 NMOS and 6 um2 PMOS of gate area gave droops of 7.4 / 4.5% at tt and 7.5 / 4.6% at ss (Y high / Y low), against 23.8 / 39.0% at tt and 24.1 / 40.7% at ss without them in the same probe. The drawn capacitors are 3.17 um2 NMOS and 4.09 um2 PMOS, in three fingers of L = 1.1 um. The two share their poly columns, so their areas follow the heights of the two islands. With them, Y held high is the worse state, and the droops meet the limit at both corners.
+
+The same run plants the fault `wide_glitch_1`, which widens each glitch to 1.10 times the delay of its leading edge, so that A and AD overlap. It raised the worst droop to 23.0% at tt and 24.0% at ss, and `signoff` counts the fault as caught, so the bench still flags a glitch wider than delta with the capacitors in place.

@@ -16,16 +16,20 @@ The pins are listed in the following table.
 
 ## 2. Devices and layout
 
-The series devices are sized so that the driven Y holds the design charge of 207.2 fC at ss, which needs about 16 um per series PMOS and 8 um per series NMOS. The sizes are given in the following table. The channel length is 0.13 um throughout.
+The series devices are sized so that the driven Y holds the design charge of 207.2 fC at ss, which needs about 16 um per series PMOS and 8 um per series NMOS. The two MOS capacitors on Y hold Y through a glitch of delta (Section 5). The sizes are given in the following table. The channel length is 0.13 um in the stacks.
 
-| Device       | Gate | Fingers | Finger W (um) | Total W (um) |
-|--------------|------|---------|---------------|--------------|
-| XP0, outer   | A    | 14      | 1.145         | 16.03        |
-| XP1, at Y    | AD   | 14      | 1.145         | 16.03        |
-| XN1, at Y    | AD   | 12      | 0.67          | 8.04         |
-| XN0, outer   | A    | 12      | 0.67          | 8.04         |
+| Device          | Gate | Source and drain | Fingers | Finger W (um) | Total W (um) | L (um) | Gate area (um2) |
+|-----------------|------|------------------|---------|---------------|--------------|--------|-----------------|
+| XP0, outer      | A    | VDD, mp          | 14      | 1.145         | 16.03        | 0.13   | 2.08            |
+| XP1, at Y       | AD   | mp, Y            | 14      | 1.145         | 16.03        | 0.13   | 2.08            |
+| XN1, at Y       | AD   | mn, Y            | 12      | 0.67          | 8.04         | 0.13   | 1.05            |
+| XN0, outer      | A    | VSS, mn          | 12      | 0.67          | 8.04         | 0.13   | 1.05            |
+| XCN, capacitor  | Y    | VSS              | 4       | 0.96          | 3.84         | 1.4    | 5.38            |
+| XCP, capacitor  | Y    | VDD              | 4       | 1.24          | 4.96         | 1.4    | 6.94            |
 
-The cell is 15.36 x 3.78 um (32 CoreSite sites, 58.06 um2). The A-gated fingers of both stacks lie on the left and the AD-gated fingers on the right, so each input has its own poly columns, joined by one GatPoly bar in the channel. The middle nodes run on Metal1 over the diffusion and the Y strips join in a Metal1 bus in the channel. The pins A, AD and Y each hold a Via1 landing on a routing track (x = 0.48k, y = 0.42k). The ntap1 and ptap1 strips under the rails span the full width. For comparison, the kit's three-state inverter `sg13g2_einvn_8` has 8.96 um per series PMOS and 5.92 um per series NMOS in 10.56 x 3.78 um (39.92 um2).
+The NMOS capacitor is inverted while Y is high and holds it there, and the PMOS capacitor does the same while Y is low. Their gates hang on Y and their diffusion lies on the rails, so they add no drain to Y that a strike could hit.
+
+The cell is 22.56 x 3.78 um (47 CoreSite sites, 85.28 um2); it was 15.36 x 3.78 um (58.06 um2) before the capacitors. The A-gated fingers of both stacks lie on the left and the AD-gated fingers on the right, so each input has its own poly columns, joined by one GatPoly bar in the channel under its own Metal1 strap. The middle nodes run on Metal1 over the diffusion. The Y strips join in Metal1 buses on the channel side of both rows, and the last Y strip crosses the channel to the Y strap, which runs right over the contacted gates of the capacitors. The capacitors sit right of the stacks, one active space away: four poly columns cross an NMOS island 0.96 um high, whose strips go down to VSS, and a PMOS island 1.24 um high, whose strips go up to VDD. The islands are as high as the NWell and pSD bands let them be. The pins A, AD and Y each hold a Via1 landing on a routing track (x = 0.48k, y = 0.42k). The ntap1 and ptap1 strips under the rails span the full width. For comparison, the kit's three-state inverter `sg13g2_einvn_8` has 8.96 um per series PMOS and 5.92 um per series NMOS in 10.56 x 3.78 um (39.92 um2).
 
 The layout is drawn by `layout.py` with `imsep.layout.cwsp`. The schematic `imsep_cwsp_2.spice` is written by hand. The LEF is written by Magic's `lef write -nomaster` from the GDS (`imsep/layout/lef.tcl`), with the port classes set, so that GatPoly stays out of the pins. It passes `signoff`'s `lef` check as written, so no Python LEF writer is needed.
 
@@ -60,13 +64,15 @@ The element drives like `sg13g2_inv_2` at this load, with five times its input c
 
 ## 5. Hold through a glitch
 
-The `cwsp_hold` bench drives A from the P* inverter (`sg13g2_inv_4`) and AD from A through the extracted imsep_dly_1, with the input of `sg13g2_xnor2_1` on Y as the CW load. A carries a glitch as wide as the delay of its leading edge through imsep_dly_1. The droops of Y in percent of VDD are given in the following table. They come from `signoff sim signoff/imsep.toml cwsp_hold` at tt and ss at commit 0fa39ab on 2026-12-22 at 21:02 UTC.
+The `cwsp_hold` bench drives A from the P* inverter (`sg13g2_inv_4`) and AD from A through the extracted imsep_dly_1, with the input of `sg13g2_xnor2_1` on Y as the CW load. A carries a glitch as wide as the delay of its leading edge through imsep_dly_1. The droops of Y in percent of VDD, before and after the MOS capacitors were drawn, are given in the following table. The figures before come from `signoff sim signoff/imsep.toml cwsp_hold` at commit 0fa39ab on 2026-12-22 at 21:02 UTC. The figures after come from `signoff run signoff/imsep.toml` at commit de7f0c3 on 2026-12-22, which ended at 22:30 UTC. The glitch is the delay of imsep_dly_1 in the same run, so it moves with the load that the cell puts on AD.
 
-| Corner            | Glitch, Y high / Y low (ps) | Droop, Y high (%) | Droop, Y low (%) |
-|-------------------|-----------------------------|-------------------|------------------|
-| tt, 1.20 V, 25 C  | 477.0 / 494.9               | 30.1              | 52.5             |
-| ss, 1.08 V, 125 C | 794.1 / 787.5               | 30.7              | 54.5             |
+| Corner            | Glitch before, Y high / low (ps) | Glitch after (ps) | Droop Y high, before / after (%) | Droop Y low, before / after (%) |
+|-------------------|---------------|---------------|------------------|-----------------|
+| tt, 1.20 V, 25 C  | 477.0 / 494.9 | 484.4 / 501.9 | 30.1 / 8.08     | 52.5 / 6.44    |
+| ss, 1.08 V, 125 C | 794.1 / 787.5 | 804.4 / 798.2 | 30.7 / 8.05     | 54.5 / 6.55    |
 
-The element as drawn misses the limit of 10% (`cwsp_hold_2`), and Y held low is the worse state. When the glitch ends, the device at Y that AD turns on joins Y to the middle node of the off stack. The outer device gated by A has just charged that node to the other rail, so the two share their charge. Swapping the two devices of each stack would not help, because the middle node would then share with Y during the glitch instead. That is reasoned, not simulated.
+The limit is 10% (`cwsp_hold_2`). Before the change the element missed it, with Y held low the worse state. When the glitch ends, the device at Y that AD turns on joins Y to the middle node of the off stack. The outer device gated by A has just charged that node to the other rail, so the two share their charge. Swapping the two devices of each stack would not help, because the middle node would then share with Y during the glitch instead. That is reasoned, not simulated.
 
-A probe (`make probe-hold`, `reports/probe_hold.md`, at commit ee07511) adds MOS capacitors on Y to the extracted cell: an NMOS on VSS, which holds charge while Y is high, and a PMOS on VDD, which holds it while Y is low. With 4 um2 NMOS and 8 um2 PMOS of gate area, both with L = 1 um, the droops fell to 8.7 / 5.8% at tt and 8.7 / 6.0% at ss (Y high / Y low), against 29.4 / 50.9% at tt and 30.1 / 53.0% at ss as drawn in the same probe. The probe did not rerun the strike probe or the characterisation with the capacitors. These capacitors are not drawn yet, because Y and the AD pin share the channel track at the cell's right end, so the layout must be arranged anew. Until then the row stays open.
+The fix adds charge on Y rather than taking it from the middle nodes: an NMOS capacitor on VSS, which holds Y high, and a PMOS capacitor on VDD, which holds Y low (Section 2). A probe (`make probe-hold`, `reports/probe_hold.md`, at commit ee07511) sized them first, with schematic capacitors of L = 1 um on the extracted cell: 4 um2 NMOS and 8 um2 PMOS of gate area gave droops of 8.7 / 5.8% at tt and 8.7 / 6.0% at ss (Y high / Y low), against 29.4 / 50.9% at tt and 30.1 / 53.0% at ss without them in the same probe. The drawn capacitors are 5.38 um2 NMOS and 6.94 um2 PMOS, in four fingers of L = 1.4 um. The two share their poly columns, so their areas follow the heights of the two islands. With them, Y held high is the worse state, and the droops meet the limit at both corners.
+
+The same run plants the fault `wide_glitch_2`, which widens each glitch to 1.10 times the delay of its leading edge, so that A and AD overlap. It raised the worst droop to 21.6% at tt and at ss, and `signoff` counts the fault as caught, so the bench still flags a glitch wider than delta with the capacitors in place.
