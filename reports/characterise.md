@@ -15,8 +15,8 @@ The Liberty files come from the runs in the following table.
 
 | Corner | Cells | ngspice runs | Wall time (s) | Workers | Commit | Date |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3 | 341 | 24.5 | 4 | 549be73 | 2026-12-22 19:50:06 UTC |
-| ss | 3 | 341 | 24.8 | 4 | 549be73 | 2026-12-22 19:50:31 UTC |
+| tt | 3 | 341 | 18.5 | 8 | 4c1a62f | 2026-12-22 22:35:49 UTC |
+| ss | 3 | 341 | 18.5 | 8 | 4c1a62f | 2026-12-22 22:36:08 UTC |
 
 ## 2. Delay and slew
 
@@ -24,18 +24,18 @@ Delays and slews in ps are given in the following table.
 
 | Cell | Corner | Arc | Rise delay | Fall delay | Rise slew | Fall slew |
 | --- | --- | --- | --- | --- | --- | --- |
-| imsep_cwsp_1 | tt | A to Y | 39.9 | 39.2 | 22.4 | 19.7 |
-| imsep_cwsp_1 | tt | AD to Y | 41.7 | 43.0 | 22.4 | 19.1 |
-| imsep_cwsp_2 | tt | A to Y | 36.1 | 35.3 | 18.4 | 16.1 |
-| imsep_cwsp_2 | tt | AD to Y | 37.4 | 39.2 | 18.5 | 15.4 |
+| imsep_cwsp_1 | tt | A to Y | 98.7 | 88.9 | 105.2 | 95.2 |
+| imsep_cwsp_1 | tt | AD to Y | 100.9 | 93.7 | 105.2 | 95.3 |
+| imsep_cwsp_2 | tt | A to Y | 86.9 | 78.0 | 87.9 | 79.6 |
+| imsep_cwsp_2 | tt | AD to Y | 88.9 | 82.8 | 87.9 | 79.5 |
 | imsep_dly_1 | tt | A to X | 453.8 | 476.6 | 32.8 | 31.4 |
 | sg13g2_inv_1 | tt | A to Y | 51.3 | 47.4 | 46.0 | 36.4 |
 | sg13g2_inv_2 | tt | A to Y | 36.0 | 34.2 | 29.5 | 23.8 |
 | sg13g2_dlygate4sd3_1 | tt | A to X | 385.8 | 400.7 | 54.1 | 52.7 |
-| imsep_cwsp_1 | ss | A to Y | 54.9 | 53.9 | 31.6 | 29.3 |
-| imsep_cwsp_1 | ss | AD to Y | 54.3 | 56.9 | 31.1 | 28.9 |
-| imsep_cwsp_2 | ss | A to Y | 49.6 | 48.3 | 24.7 | 22.6 |
-| imsep_cwsp_2 | ss | AD to Y | 48.6 | 50.8 | 24.1 | 21.8 |
+| imsep_cwsp_1 | ss | A to Y | 141.3 | 130.4 | 152.8 | 147.1 |
+| imsep_cwsp_1 | ss | AD to Y | 142.8 | 136.2 | 152.8 | 147.1 |
+| imsep_cwsp_2 | ss | A to Y | 123.6 | 113.2 | 127.4 | 122.6 |
+| imsep_cwsp_2 | ss | AD to Y | 124.7 | 118.9 | 127.4 | 122.7 |
 | imsep_dly_1 | ss | A to X | 753.6 | 748.0 | 51.5 | 51.6 |
 | sg13g2_inv_1 | ss | A to Y | 72.5 | 68.0 | 66.3 | 54.6 |
 | sg13g2_inv_2 | ss | A to Y | 50.5 | 48.2 | 40.7 | 34.1 |
@@ -46,14 +46,14 @@ The release of each CWSP output, from the input's midpoint until the driver carr
 
 | Cell | Corner | Arc | 0 to Z | 1 to Z |
 | --- | --- | --- | --- | --- |
-| imsep_cwsp_1 | tt | A to Y | 23.5 | 10.2 |
-| imsep_cwsp_1 | tt | AD to Y | 15.1 | 10.9 |
-| imsep_cwsp_2 | tt | A to Y | 24.2 | 10.0 |
-| imsep_cwsp_2 | tt | AD to Y | 15.3 | 10.2 |
-| imsep_cwsp_1 | ss | A to Y | 43.7 | 19.0 |
-| imsep_cwsp_1 | ss | AD to Y | 29.7 | 45.3 |
-| imsep_cwsp_2 | ss | A to Y | 44.1 | 18.2 |
-| imsep_cwsp_2 | ss | AD to Y | 30.3 | 46.3 |
+| imsep_cwsp_1 | tt | A to Y | 22.8 | 10.4 |
+| imsep_cwsp_1 | tt | AD to Y | 15.9 | 12.0 |
+| imsep_cwsp_2 | tt | A to Y | 23.6 | 10.2 |
+| imsep_cwsp_2 | tt | AD to Y | 16.5 | 11.0 |
+| imsep_cwsp_1 | ss | A to Y | 43.5 | 19.6 |
+| imsep_cwsp_1 | ss | AD to Y | 42.7 | 45.0 |
+| imsep_cwsp_2 | ss | A to Y | 44.1 | 19.1 |
+| imsep_cwsp_2 | ss | AD to Y | 42.3 | 46.2 |
 
 ## 3. Capacitance, energy and leakage
 
@@ -62,14 +62,14 @@ taken with its driver off.
 
 | Cell | Corner | Area (um2) | Pin capacitance |
 | --- | --- | --- | --- |
-| imsep_cwsp_1 | tt | 32.66 | A 14.96, AD 14.68, Y 15.52 |
-| imsep_cwsp_2 | tt | 58.06 | A 29.84, AD 29.12, Y 30.61 |
+| imsep_cwsp_1 | tt | 48.99 | A 15.01, AD 14.94, Y 84.46 |
+| imsep_cwsp_2 | tt | 85.28 | A 29.96, AD 29.80, Y 147.87 |
 | imsep_dly_1 | tt | 21.77 | A 9.94 |
 | sg13g2_inv_1 | tt | 5.44 | A 2.87 |
 | sg13g2_inv_2 | tt | 7.26 | A 5.67 |
 | sg13g2_dlygate4sd3_1 | tt | 16.33 | A 1.50 |
-| imsep_cwsp_1 | ss | 32.66 | A 14.25, AD 14.08, Y 15.59 |
-| imsep_cwsp_2 | ss | 58.06 | A 28.42, AD 27.91, Y 30.70 |
+| imsep_cwsp_1 | ss | 48.99 | A 14.31, AD 14.39, Y 80.21 |
+| imsep_cwsp_2 | ss | 85.28 | A 28.55, AD 28.68, Y 140.66 |
 | imsep_dly_1 | ss | 21.77 | A 9.33 |
 | sg13g2_inv_1 | ss | 5.44 | A 2.70 |
 | sg13g2_inv_2 | ss | 7.26 | A 5.34 |
@@ -80,14 +80,14 @@ by the pin that switches it, and an input's own energy is that of a move which l
 
 | Cell | Corner | Rise plus fall energy |
 | --- | --- | --- |
-| imsep_cwsp_1 | tt | Y from A 21.06, A 2.65, Y from AD 25.64, AD -6.39 |
-| imsep_cwsp_2 | tt | Y from A 41.53, A 5.26, Y from AD 50.15, AD -12.79 |
+| imsep_cwsp_1 | tt | Y from A 120.33, A 4.99, Y from AD 126.25, AD -2.14 |
+| imsep_cwsp_2 | tt | Y from A 210.35, A 9.80, Y from AD 221.89, AD -5.10 |
 | imsep_dly_1 | tt | X from A 45.26 |
 | sg13g2_inv_1 | tt | Y from A 3.25 |
 | sg13g2_inv_2 | tt | Y from A 5.29 |
 | sg13g2_dlygate4sd3_1 | tt | X from A 41.77 |
-| imsep_cwsp_1 | ss | Y from A 16.99, A 2.26, Y from AD 19.76, AD -4.25 |
-| imsep_cwsp_2 | ss | Y from A 33.42, A 4.47, Y from AD 38.38, AD -8.58 |
+| imsep_cwsp_1 | ss | Y from A 92.43, A 4.08, Y from AD 96.55, AD -0.80 |
+| imsep_cwsp_2 | ss | Y from A 161.75, A 8.06, Y from AD 169.70, AD -2.10 |
 | imsep_dly_1 | ss | X from A 35.65 |
 | sg13g2_inv_1 | ss | Y from A 2.74 |
 | sg13g2_inv_2 | ss | Y from A 4.35 |
@@ -98,14 +98,14 @@ low and high.
 
 | Cell | Corner | Leakage by state |
 | --- | --- | --- |
-| imsep_cwsp_1 | tt | !A&!AD 286.7, A&AD 355.1, !A&AD 433.8, A&!AD 404.4 |
-| imsep_cwsp_2 | tt | !A&!AD 573.4, A&AD 710.2, !A&AD 867.6, A&!AD 808.9 |
+| imsep_cwsp_1 | tt | !A&!AD 2220.7, A&AD 738.1, !A&AD 1592.3, A&!AD 1563.0 |
+| imsep_cwsp_2 | tt | !A&!AD 3806.1, A&AD 1355.3, !A&AD 2806.5, A&!AD 2747.8 |
 | imsep_dly_1 | tt | !A 490.7, A 443.9 |
 | sg13g2_inv_1 | tt | A&!Y 82.5, !A&Y 43.5 |
 | sg13g2_inv_2 | tt | A&!Y 164.8, !A&Y 87.1 |
 | sg13g2_dlygate4sd3_1 | tt | !A&!X 409.8, A&X 389.9 |
-| imsep_cwsp_1 | ss | !A&!AD 241.5, A&AD 1764.3, !A&AD 2031.8, A&!AD 2598.2 |
-| imsep_cwsp_2 | ss | !A&!AD 483.0, A&AD 3528.6, !A&AD 4063.6, A&!AD 5196.4 |
+| imsep_cwsp_1 | ss | !A&!AD 700.4, A&AD 1870.8, !A&AD 2314.5, A&!AD 2880.9 |
+| imsep_cwsp_2 | ss | !A&!AD 1256.5, A&AD 3708.0, !A&AD 4540.0, A&!AD 5672.8 |
 | imsep_dly_1 | ss | !A 2201.3, A 1733.7 |
 | sg13g2_inv_1 | ss | A&!Y 477.8, !A&Y 135.3 |
 | sg13g2_inv_2 | ss | A&!Y 955.4, !A&Y 270.3 |
