@@ -48,28 +48,25 @@ The critical charge lies between the last two.
 
 | Cell | Corner | Y held | Struck drain | V(Y) at 207.2 fC (V) | Held at (fC) | Upset at (fC) | At 207.2 fC |
 |---|---|---|---|---|---|---|---|
-| imsep_cwsp_1 | ss | high | n+ | min -0.631 | 130.2 | 134.2 | upsets |
-| imsep_cwsp_1 | ss | low | p+ | max 1.664 | 134.2 | 138.2 | upsets |
-| imsep_cwsp_2 | ss | high | n+ | min 0.764 | 257.8 | 265.6 | holds |
-| imsep_cwsp_2 | ss | low | p+ | max 0.265 | 265.6 | 273.6 | holds |
-| imsep_cwsp_2 | tt | high | n+ | min 1.023 | 440.0 | 453.2 | holds |
-| imsep_cwsp_2 | tt | low | p+ | max 0.133 | 480.9 | 495.4 | holds |
-
-The strike source is ideal and keeps its current while the struck drain
-junction conducts, so the extremes of imsep_cwsp_1 lie past the rails. They
-only show that Y was upset.
+| imsep_cwsp_1 | ss | high | n+ | min 0.440 | 186.0 | 191.6 | upsets |
+| imsep_cwsp_1 | ss | low | p+ | max 0.592 | 191.6 | 197.4 | upsets |
+| imsep_cwsp_2 | ss | high | n+ | min 0.828 | 357.4 | 368.2 | holds |
+| imsep_cwsp_2 | ss | low | p+ | max 0.211 | 368.2 | 379.3 | holds |
+| imsep_cwsp_2 | tt | high | n+ | min 1.036 | 557.9 | 574.7 | holds |
+| imsep_cwsp_2 | tt | low | p+ | max 0.126 | 609.9 | 628.3 | holds |
 
 The worst state of each cell and corner sets its least critical charge, which
 is judged against 207.2 fC below.
 
 | Cell | Corner | Worst state | Held at (fC) | Upset at (fC) | Against 207.2 fC |
 |---|---|---|---|---|---|
-| imsep_cwsp_1 | ss | high | 130.2 | 134.2 | fail |
-| imsep_cwsp_2 | ss | high | 257.8 | 265.6 | pass |
-| imsep_cwsp_2 | tt | high | 440.0 | 453.2 | pass |
+| imsep_cwsp_1 | ss | high | 186.0 | 191.6 | fail |
+| imsep_cwsp_2 | ss | high | 357.4 | 368.2 | pass |
+| imsep_cwsp_2 | tt | high | 557.9 | 574.7 | pass |
 
 imsep_cwsp_1 at ss does not hold the design charge. This is recorded as a
-finding of the probe, and the cells are unchanged.
+finding of the probe. Only imsep_cwsp_2 may drive CW, as the notes of
+imsep_cwsp_1 state.
 
 ## 3. Hand comparison
 
@@ -81,25 +78,27 @@ fC * I hold / 0.653 mA is a lower bound on the critical charge.
 
 | Cell | Corner | Y held | I hold at VDD/2 (mA) | Q balance (fC) | Upset at (fC) | Upset / balance |
 |---|---|---|---|---|---|---|
-| imsep_cwsp_1 | ss | high | 0.398 | 126.4 | 134.2 | 1.06 |
-| imsep_cwsp_1 | ss | low | 0.406 | 129.0 | 138.2 | 1.07 |
-| imsep_cwsp_2 | ss | high | 0.796 | 252.9 | 265.6 | 1.05 |
-| imsep_cwsp_2 | ss | low | 0.813 | 258.0 | 273.6 | 1.06 |
-| imsep_cwsp_2 | tt | high | 1.383 | 439.2 | 453.2 | 1.03 |
-| imsep_cwsp_2 | tt | low | 1.502 | 477.0 | 495.4 | 1.04 |
+| imsep_cwsp_1 | ss | high | 0.398 | 126.4 | 191.6 | 1.52 |
+| imsep_cwsp_1 | ss | low | 0.406 | 129.0 | 197.4 | 1.53 |
+| imsep_cwsp_2 | ss | high | 0.796 | 252.9 | 368.2 | 1.46 |
+| imsep_cwsp_2 | ss | low | 0.813 | 258.0 | 379.3 | 1.47 |
+| imsep_cwsp_2 | tt | high | 1.383 | 439.2 | 574.7 | 1.31 |
+| imsep_cwsp_2 | tt | low | 1.502 | 477.0 | 628.3 | 1.32 |
 
 The wiring capacitance on Y absorbs little charge on its own, as the next
-table shows. Drain junction capacitance is not included in it.
+table shows. Drain junction capacitance and the gate capacitance of the MOS
+capacitors on Y are not included in it.
 
 | Cell | Wiring C on Y (fF) | C * VDD/2 at ss (fC) | C * VDD/2 at tt (fC) |
 |---|---|---|---|
-| imsep_cwsp_1 | 1.74 | 0.94 | 1.05 |
-| imsep_cwsp_2 | 3.30 | 1.78 | 1.98 |
+| imsep_cwsp_1 | 4.47 | 2.41 | 2.68 |
+| imsep_cwsp_2 | 7.75 | 4.18 | 4.65 |
 
-Every simulated critical charge lies above its balance charge, by 3 % to 7 %
-at the upset end of its bracket. The wiring charge is small, so the critical
-charge is set mainly by the current that the on stack delivers at VDD/2
-against the strike peak.
+Every simulated critical charge lies above its balance charge, by 31 % to 53 %
+at the upset end of its bracket. The balance counts only the current that the
+on stack delivers at VDD/2. The rest is charge that the capacitance on Y takes
+up, and as the wiring takes little, most of it goes into the gates of the MOS
+capacitors.
 
 ## 4. Run
 
@@ -108,12 +107,12 @@ are kept in build/probe-strike/.
 
 | Item | Value |
 |---|---|
-| Date and time (UTC) | 2026-12-22 15:58:58 |
+| Date and time (UTC) | 2026-12-22 22:36:27 |
 | Command | `.venv/bin/python probes/strike/run.py` |
-| Git state | 05eb1eb |
+| Git state | b1e5fb2 |
 | ngspice | ngspice-45 |
 | nproc | 8 |
 | Workers | 8 |
-| Wall time | 7.7 s |
-| `build/extracted/imsep_cwsp_1.spice` sha256 | b3cab81af610 |
-| `build/extracted/imsep_cwsp_2.spice` sha256 | c00c3416d5fc |
+| Wall time | 9.0 s |
+| `build/extracted/imsep_cwsp_1.spice` sha256 | 0ff526ac51a9 |
+| `build/extracted/imsep_cwsp_2.spice` sha256 | 48bf5c728aca |
