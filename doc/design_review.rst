@@ -205,18 +205,27 @@ The cases are listed in the following table.
        node of the off stack and coupling from AD through the gates at Y
        cause it.
      - high
-     - Not fixed yet. The ``cwsp_hold`` bench now measures the case in the
-       assembly (``signoff sim`` at 0fa39ab): 41.3 and 42.8% for
-       ``imsep_cwsp_1`` and 52.5 and 54.5% for ``imsep_cwsp_2`` at tt and
-       ss, Y held low worst. MOS capacitors on Y (an NMOS on VSS and a
-       PMOS on VDD, 2.5 and 6 um2 of gate on ``imsep_cwsp_1``, 4 and 8 um2
-       on ``imsep_cwsp_2``) brought the droops to 7.5 and 8.7% at most in
-       ``make probe-hold`` at ee07511. They need a new arrangement of the
-       cell, because Y and the AD pin share the channel track, and their
-       effect on ``cw_strike`` and on the Liberty is not measured yet.
-     - Not covered. Open as ``imsep:spec:cwsp_hold_1`` and
-       ``imsep:spec:cwsp_hold_2``, with the faults
-       ``imsep:faults:wide_glitch_1`` and ``_2`` unproven until then.
+     - Fixed with MOS capacitors on Y: an NMOS on VSS, which holds Y high,
+       and a PMOS on VDD, which holds Y low, with their gates on Y, drawn
+       right of the stacks (3.17 and 4.09 um2 of gate on ``imsep_cwsp_1``,
+       5.38 and 6.94 um2 on ``imsep_cwsp_2``). Before, the ``cwsp_hold``
+       bench gave 41.3 and 42.8% for ``imsep_cwsp_1`` and 52.5 and 54.5% for
+       ``imsep_cwsp_2`` at tt and ss (``signoff sim`` at 0fa39ab). After, it
+       gives 7.26 and 7.43% and 8.08 and 8.05%, with Y held high the worse
+       state. The critical charge of the driven Y of ``imsep_cwsp_2`` at ss
+       rose from 257.8 to 357.4 fC or more (``make probe-strike`` at
+       b1e5fb2). The cost: the cells grew from 32.66 to 48.99 and from 58.06
+       to 85.28 um2, the A to Y delay at 8 fF and tt from 36.1 to 86.9 ps on
+       ``imsep_cwsp_2``, its energy from AD from 50.15 to 221.89 fJ and its
+       leakage by 2.4 to 4.4 times by state (``make report-lib`` at
+       4c1a62f). A layout with smaller middle nodes was not tried; a weak
+       keeper gave 13 to 33% in the probe that raised this case.
+     - ``signoff run`` at de7f0c3: ``spec:cwsp_hold_1`` and
+       ``spec:cwsp_hold_2`` pass at tt and ss, and the faults
+       ``wide_glitch_1`` and ``wide_glitch_2`` are caught (24.0 and 21.6%).
+       With 148 fF on Y, ``signoff``'s ``logic`` check no longer sees Y of
+       ``imsep_cwsp_2`` float; that is open as a ``tool:`` row, and the
+       characteriser's float runs stand in.
    * - H2
      - The A-to-Y enable delay of a CWSP cell depends on how long its start
        state was held. Characterised from an operating point, with Y pulled

@@ -31,32 +31,34 @@ The two MOS capacitors on Y hold Y through a glitch of delta (Section 6). The si
 | XCN, capacitor  | Y    | VSS              | 3       | 0.96          | 2.88         | 1.1    | 3.17            |
 | XCP, capacitor  | Y    | VDD              | 3       | 1.24          | 3.72         | 1.1    | 4.09            |
 
-The cell is 12.96 x 3.78 um (27 CoreSite sites, 48.99 um2); it was 8.64 x 3.78 um (32.66 um2) before the capacitors. It is drawn by the same generator as imsep_cwsp_2 (`imsep.layout.cwsp`), with the A-gated fingers left, the AD-gated fingers right, the capacitors right of the stacks and Via1 landings of A, AD and Y on routing tracks. The schematic is written by hand, and the LEF is written by Magic's `lef write -nomaster` from the GDS, which passes `signoff`'s `lef` check. The kit's `sg13g2_einvn_8` has 8.96 um per series PMOS and 5.92 um per series NMOS in 39.92 um2.
+The cell is 12.96 x 3.78 um (27 CoreSite sites, 48.99 um2, the `area_um2` figure of `signoff run` at de7f0c3); it was 8.64 x 3.78 um (32.66 um2) before the capacitors. It is drawn by the same generator as imsep_cwsp_2 (`imsep.layout.cwsp`), with the A-gated fingers left, the AD-gated fingers right, the capacitors right of the stacks and Via1 landings of A, AD and Y on routing tracks. The schematic is written by hand, and the LEF is written by Magic's `lef write -nomaster` from the GDS, which passes `signoff`'s `lef` check. The kit's `sg13g2_einvn_8` has 8.96 um per series PMOS and 5.92 um per series NMOS in 39.92 um2.
 
 ## 4. Strike probe
 
-The driven Y was struck at ss on the extracted netlist with the double-exponential current of the specification and no load beyond the extracted wiring. The figures are given in the following table. They were made by `make probe-strike` at commit 05eb1eb on 2026-12-22 at 15:58:58 UTC, and `reports/probe_strike.md` gives the run in full.
+The driven Y was struck at ss on the extracted netlist with the double-exponential current of the specification and no load beyond the extracted wiring. The figures with the capacitors are given in the following table. They were made by `make probe-strike` at commit b1e5fb2 on 2026-12-22 at 22:36:27 UTC, and `reports/probe_strike.md` gives the run in full. The last column gives the critical charge before the capacitors, from the same probe at commit 05eb1eb.
 
-| Corner            | Y held | Struck drain | V(Y) under 207.2 fC (V) | Critical charge (fC) |
-|-------------------|--------|--------------|-------------------------|----------------------|
-| ss, 1.08 V, 125 C | high   | n+           | min -0.631              | 130.2 to 134.2       |
-| ss, 1.08 V, 125 C | low    | p+           | max 1.664               | 134.2 to 138.2       |
+| Corner            | Y held | Struck drain | V(Y) under 207.2 fC (V) | Critical charge (fC) | Before (fC)    |
+|-------------------|--------|--------------|-------------------------|----------------------|----------------|
+| ss, 1.08 V, 125 C | high   | n+           | min 0.440               | 186.0 to 191.6       | 130.2 to 134.2 |
+| ss, 1.08 V, 125 C | low    | p+           | max 0.592               | 191.6 to 197.4       | 134.2 to 138.2 |
 
-Y is upset in both states. The extremes lie past the rails because the strike source is ideal and keeps its current while the struck junction conducts, so they only show the upset. The least critical charge, about 130 fC, is 37% short of 207.2 fC. The stack holds 0.398 mA at VDD/2 against the strike peak of 0.653 mA, which bounds the critical charge from below at 126.4 fC.
+Y is upset in both states, as before. The least critical charge, about 186 fC, is 10% short of 207.2 fC. The stack holds 0.398 mA at VDD/2 against the strike peak of 0.653 mA, which bounds the critical charge from below at 126.4 fC. The capacitors on Y take up the rest of the charge, which is why the critical charge lies 52% above that bound where it lay 6% above it before.
 
 ## 5. Timing and power views
 
-The Liberty views are characterised by `make lib` from the extracted netlist, as for `imsep_cwsp_2`. The specify block of `imsep_cwsp_1.v` is generated from the tt tables at an input slew of 50 ps and a load of 8 fF. The figures at that point are given in the following table, beside the kit's `sg13g2_inv_1` from the kit's Liberty. They come from `reports/characterise.md`, which names its run.
+The Liberty views are characterised by `make lib` from the extracted netlist, as for `imsep_cwsp_2`. The specify block of `imsep_cwsp_1.v` is generated from the tt tables at an input slew of 50 ps and a load of 8 fF. The figures at that point are given in the following table, beside the kit's `sg13g2_inv_1` from the kit's Liberty. They come from `reports/characterise.md`, written by `make report-lib` at commit 4c1a62f on 2026-12-22 at 22:35 UTC.
 
 | Figure                              | imsep_cwsp_1, tt | imsep_cwsp_1, ss | sg13g2_inv_1, tt | sg13g2_inv_1, ss |
 |-------------------------------------|------------------|------------------|------------------|------------------|
-| A to Y delay, rise / fall (ps)      | 39.9 / 39.2      | 54.9 / 53.9      | 51.3 / 47.4      | 72.5 / 68.0      |
-| AD to Y delay, rise / fall (ps)     | 41.7 / 43.0      | 54.3 / 56.9      |                  |                  |
-| Slew, rise / fall (ps), AD to Y    | 22.4 / 19.1      | 31.1 / 28.9      | 46.0 / 36.4      | 66.3 / 54.6      |
-| A, AD capacitance (fF)              | 14.96, 14.68     | 14.25, 14.08     | 2.87             | 2.70             |
-| Y capacitance, driver off (fF)      | 15.52            | 15.59            |                  |                  |
-| Y energy from AD, rise plus fall (fJ) | 25.64          | 19.76            | 3.25             | 2.74             |
-| Leakage by state (pW)               | 287 to 434       | 242 to 2598      | 44 to 82         | 135 to 478       |
+| A to Y delay, rise / fall (ps)      | 98.7 / 88.9      | 141.3 / 130.4    | 51.3 / 47.4      | 72.5 / 68.0      |
+| AD to Y delay, rise / fall (ps)     | 100.9 / 93.7     | 142.8 / 136.2    |                  |                  |
+| Slew, rise / fall (ps), AD to Y    | 105.2 / 95.3     | 152.8 / 147.1    | 46.0 / 36.4      | 66.3 / 54.6      |
+| A, AD capacitance (fF)              | 15.01, 14.94     | 14.31, 14.39     | 2.87             | 2.70             |
+| Y capacitance, driver off (fF)      | 84.46            | 80.21            |                  |                  |
+| Y energy from AD, rise plus fall (fJ) | 126.25         | 96.55            | 3.25             | 2.74             |
+| Leakage by state (pW)               | 738 to 2221      | 700 to 2881      | 44 to 82         | 135 to 478       |
+
+The capacitors cost most of these figures. Before them, at commit 549be73, the A to Y delay was 39.9 / 39.2 ps at tt, Y carried 15.52 fF with its driver off, the energy from AD was 25.64 fJ and the leakage 287 to 434 pW at tt. The element now drives its own 84 fF besides the load. The leakage grew most with Y high, where the NMOS capacitor is inverted, which points to gate current through the capacitors; the runs do not separate it.
 
 ## 6. Hold through a glitch
 

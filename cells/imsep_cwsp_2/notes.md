@@ -29,38 +29,38 @@ The series devices are sized so that the driven Y holds the design charge of 207
 
 The NMOS capacitor is inverted while Y is high and holds it there, and the PMOS capacitor does the same while Y is low. Their gates hang on Y and their diffusion lies on the rails, so they add no drain to Y that a strike could hit.
 
-The cell is 22.56 x 3.78 um (47 CoreSite sites, 85.28 um2); it was 15.36 x 3.78 um (58.06 um2) before the capacitors. The A-gated fingers of both stacks lie on the left and the AD-gated fingers on the right, so each input has its own poly columns, joined by one GatPoly bar in the channel under its own Metal1 strap. The middle nodes run on Metal1 over the diffusion. The Y strips join in Metal1 buses on the channel side of both rows, and the last Y strip crosses the channel to the Y strap, which runs right over the contacted gates of the capacitors. The capacitors sit right of the stacks, one active space away: four poly columns cross an NMOS island 0.96 um high, whose strips go down to VSS, and a PMOS island 1.24 um high, whose strips go up to VDD. The islands are as high as the NWell and pSD bands let them be. The pins A, AD and Y each hold a Via1 landing on a routing track (x = 0.48k, y = 0.42k). The ntap1 and ptap1 strips under the rails span the full width. For comparison, the kit's three-state inverter `sg13g2_einvn_8` has 8.96 um per series PMOS and 5.92 um per series NMOS in 10.56 x 3.78 um (39.92 um2).
+The cell is 22.56 x 3.78 um (47 CoreSite sites, 85.28 um2, the `area_um2` figure of `signoff run` at de7f0c3); it was 15.36 x 3.78 um (58.06 um2) before the capacitors. The A-gated fingers of both stacks lie on the left and the AD-gated fingers on the right, so each input has its own poly columns, joined by one GatPoly bar in the channel under its own Metal1 strap. The middle nodes run on Metal1 over the diffusion. The Y strips join in Metal1 buses on the channel side of both rows, and the last Y strip crosses the channel to the Y strap, which runs right over the contacted gates of the capacitors. The capacitors sit right of the stacks, one active space away: four poly columns cross an NMOS island 0.96 um high, whose strips go down to VSS, and a PMOS island 1.24 um high, whose strips go up to VDD. The islands are as high as the NWell and pSD bands let them be. The pins A, AD and Y each hold a Via1 landing on a routing track (x = 0.48k, y = 0.42k). The ntap1 and ptap1 strips under the rails span the full width. For comparison, the kit's three-state inverter `sg13g2_einvn_8` has 8.96 um per series PMOS and 5.92 um per series NMOS in 10.56 x 3.78 um (39.92 um2).
 
 The layout is drawn by `layout.py` with `imsep.layout.cwsp`. The schematic `imsep_cwsp_2.spice` is written by hand. The LEF is written by Magic's `lef write -nomaster` from the GDS (`imsep/layout/lef.tcl`), with the port classes set, so that GatPoly stays out of the pins. It passes `signoff`'s `lef` check as written, so no Python LEF writer is needed.
 
 ## 3. Strike probe
 
-The driven Y was struck on the extracted netlist with the double-exponential current of the specification (tau 200 ps and 50 ps) and no load beyond the extracted wiring. The figures are given in the following table. They were made by `make probe-strike` at commit 05eb1eb on 2026-12-22 at 15:58:58 UTC, and `reports/probe_strike.md` gives the run in full.
+The driven Y was struck on the extracted netlist with the double-exponential current of the specification (tau 200 ps and 50 ps) and no load beyond the extracted wiring. The figures with the capacitors are given in the following table. They were made by `make probe-strike` at commit b1e5fb2 on 2026-12-22 at 22:36:27 UTC, and `reports/probe_strike.md` gives the run in full. The last column gives the critical charge before the capacitors, from the same probe at commit 05eb1eb.
 
-| Corner        | Y held | Struck drain | V(Y) under 207.2 fC (V) | Critical charge (fC) |
-|---------------|--------|--------------|-------------------------|----------------------|
-| ss, 1.08 V, 125 C | high | n+         | min 0.764               | 257.8 to 265.6       |
-| ss, 1.08 V, 125 C | low  | p+         | max 0.265               | 265.6 to 273.6       |
-| tt, 1.20 V, 25 C  | high | n+         | min 1.023               | 440.0 to 453.2       |
-| tt, 1.20 V, 25 C  | low  | p+         | max 0.133               | 480.9 to 495.4       |
+| Corner            | Y held | Struck drain | V(Y) under 207.2 fC (V) | Critical charge (fC) | Before (fC)    |
+|-------------------|--------|--------------|-------------------------|----------------------|----------------|
+| ss, 1.08 V, 125 C | high   | n+           | min 0.828               | 357.4 to 368.2       | 257.8 to 265.6 |
+| ss, 1.08 V, 125 C | low    | p+           | max 0.211               | 368.2 to 379.3       | 265.6 to 273.6 |
+| tt, 1.20 V, 25 C  | high   | n+           | min 1.036               | 557.9 to 574.7       | 440.0 to 453.2 |
+| tt, 1.20 V, 25 C  | low    | p+           | max 0.126               | 609.9 to 628.3       | 480.9 to 495.4 |
 
-Y held high is the weaker state. The least critical charge at ss, 257.8 fC or more, is 24% above the limit of the `cw_strike` row. A hand bound agrees: the stack holds 0.796 mA at VDD/2 at ss against a strike peak of 0.653 mA at 92.4 ps, so the critical charge must exceed 207.2 x 0.796 / 0.653 = 252.9 fC. The probe is not the `cw_strike` bench, which is still open.
+Y held high is the weaker state. The least critical charge at ss, 357.4 fC or more, is 72% above the limit of the `cw_strike` row, where it was 24% above before the capacitors. A hand bound agrees: the stack holds 0.796 mA at VDD/2 at ss against a strike peak of 0.653 mA at 92.4 ps, so the critical charge must exceed 207.2 x 0.796 / 0.653 = 252.9 fC. The capacitors on Y take up the rest, so the critical charge now lies 46% above that bound, where it lay 5% above it before. The probe is not the `cw_strike` bench, which is still open.
 
 ## 4. Timing and power views
 
-The Liberty views `lib/imsep_tt_1p20V_25C.lib` and `lib/imsep_ss_1p08V_125C.lib` are characterised by `make lib` from the extracted netlist. Y is a three-state output (function `!A`, three_state `A^AD`) with enable and disable arcs from both A and AD. The specify block of `imsep_cwsp_2.v` is generated from the tt tables at an input slew of 50 ps and a load of 8 fF. The figures at that point are given in the following table, beside the kit's `sg13g2_inv_2` from the kit's Liberty. They come from `reports/characterise.md`, which names its run.
+The Liberty views `lib/imsep_tt_1p20V_25C.lib` and `lib/imsep_ss_1p08V_125C.lib` are characterised by `make lib` from the extracted netlist. Y is a three-state output (function `!A`, three_state `A^AD`) with enable and disable arcs from both A and AD. The specify block of `imsep_cwsp_2.v` is generated from the tt tables at an input slew of 50 ps and a load of 8 fF. The figures at that point are given in the following table, beside the kit's `sg13g2_inv_2` from the kit's Liberty. They come from `reports/characterise.md`, written by `make report-lib` at commit 4c1a62f on 2026-12-22 at 22:35 UTC.
 
 | Figure                              | imsep_cwsp_2, tt | imsep_cwsp_2, ss | sg13g2_inv_2, tt | sg13g2_inv_2, ss |
 |-------------------------------------|------------------|------------------|------------------|------------------|
-| A to Y delay, rise / fall (ps)      | 36.1 / 35.3      | 49.6 / 48.3      | 36.0 / 34.2      | 50.5 / 48.2      |
-| AD to Y delay, rise / fall (ps)     | 37.4 / 39.2      | 48.6 / 50.8      |                  |                  |
-| Slew, rise / fall (ps), AD to Y    | 18.5 / 15.4      | 24.1 / 21.8      | 29.5 / 23.8      | 40.7 / 34.1      |
-| A, AD capacitance (fF)              | 29.84, 29.12     | 28.42, 27.91     | 5.67             | 5.34             |
-| Y capacitance, driver off (fF)      | 30.61            | 30.70            |                  |                  |
-| Y energy from AD, rise plus fall (fJ) | 50.15          | 38.38            | 5.29             | 4.35             |
-| Leakage by state (pW)               | 573 to 868       | 483 to 5196      | 87 to 165        | 270 to 955       |
+| A to Y delay, rise / fall (ps)      | 86.9 / 78.0      | 123.6 / 113.2    | 36.0 / 34.2      | 50.5 / 48.2      |
+| AD to Y delay, rise / fall (ps)     | 88.9 / 82.8      | 124.7 / 118.9    |                  |                  |
+| Slew, rise / fall (ps), AD to Y    | 87.9 / 79.5      | 127.4 / 122.7    | 29.5 / 23.8      | 40.7 / 34.1      |
+| A, AD capacitance (fF)              | 29.96, 29.80     | 28.55, 28.68     | 5.67             | 5.34             |
+| Y capacitance, driver off (fF)      | 147.87           | 140.66           |                  |                  |
+| Y energy from AD, rise plus fall (fJ) | 221.89         | 169.70           | 5.29             | 4.35             |
+| Leakage by state (pW)               | 1355 to 3806     | 1257 to 5673     | 87 to 165        | 270 to 955       |
 
-The element drives like `sg13g2_inv_2` at this load, with five times its input capacitance and eight times its area. The A pin (about 30 fF) is the load that the assembly's P* driver and `imsep_dly_1` see.
+The capacitors cost most of these figures. Before them, at commit 549be73, the element drove like `sg13g2_inv_2` at this load (36.1 / 35.3 ps from A at tt), Y carried 30.61 fF with its driver off, the energy from AD was 50.15 fJ and the leakage 573 to 868 pW at tt. It now drives its own 148 fF besides the load, so it is about 2.4 times slower than `sg13g2_inv_2`, with five times its input capacitance and twelve times its area. The leakage grew most with Y high, where the NMOS capacitor is inverted, which points to gate current through the capacitors; the runs do not separate it. The A pin (about 30 fF) is the load that the assembly's P* driver and `imsep_dly_1` see.
 
 ## 5. Hold through a glitch
 
