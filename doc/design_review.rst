@@ -260,7 +260,8 @@ The cases are listed in the following table.
        c8198d8) records both.
      - Covered at nominal by ``delta_cover`` and ``delta_excess`` in
        ``signoff run`` at 9200587 (51.7 ps of cover at tt, 39.9% excess at
-       ss). Mismatch is open as ``plan:study:montecarlo``.
+       ss), and again at de7f0c3 with the CWSP capacitors drawn (59.9 ps,
+       41.9%). Mismatch is open as ``plan:study:montecarlo``.
 
 The first review also asked for [[rebuilt]] pairs for the site LEF and the
 generated Verilog. The pair for the cell LEFs (``lef/*.lef`` against

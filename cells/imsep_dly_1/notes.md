@@ -50,18 +50,18 @@ The chain was chosen by the delay chain study for delta (`studies/delta/`, run b
 
 ## 4. Delta
 
-The `delta` bench strikes the kit inverter's output in both states and measures imsep_dly_1 in the assembly, on the extracted netlists of every cell. The figures are given in the following table. They come from `signoff run signoff/imsep.toml` at commit 9200587 on 2026-12-22 at 19:56 UTC.
+The `delta` bench strikes the kit inverter's output in both states and measures imsep_dly_1 in the assembly, on the extracted netlists of every cell. The figures are given in the following table. They come from `signoff run signoff/imsep.toml` at commit de7f0c3 on 2026-12-22, which ended at 22:30 UTC, after the CWSP cells took their capacitors on Y. The first run, at commit 9200587, gave delays 8 ps shorter at tt and 11 ps shorter at ss on the old imsep_cwsp_2, with the same glitches; the cause of the change was not separated.
 
 | Figure                                        | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 |-----------------------------------------------|------------------|-------------------|
 | Glitch width, n+ drain, output high (ps)      | 424.5            | 566.8             |
 | Glitch width, p+ drain, output low (ps)       | 368.2            | 527.9             |
-| imsep_dly_1 delay, X rise (ps)                | 476.2            | 793.0             |
-| imsep_dly_1 delay, X fall (ps)                | 493.9            | 786.0             |
-| Cover, lesser delay less wider glitch (ps)    | 51.7             | 219.1             |
-| Excess, greater delay over wider glitch (%)   | 16.3             | 39.9              |
+| imsep_dly_1 delay, X rise (ps)                | 484.3            | 804.3             |
+| imsep_dly_1 delay, X fall (ps)                | 501.9            | 798.1             |
+| Cover, lesser delay less wider glitch (ps)    | 59.9             | 231.3             |
+| Excess, greater delay over wider glitch (%)   | 18.2             | 41.9              |
 
-Both rows hold at both corners, with a limit of at least 0 ps for cover and at most 50% for excess. The tightest margin is 51.7 ps of cover at tt, which is 12% of the glitch. No mismatch run has been made yet (`plan:study:montecarlo`).
+Both rows hold at both corners, with a limit of at least 0 ps for cover and at most 50% for excess. The margins are 59.9 ps of cover at tt, 14% of the glitch, and 8.1 points of excess at ss. No mismatch run has been made yet (`plan:study:montecarlo`).
 
 ## 5. Timing and power views
 
