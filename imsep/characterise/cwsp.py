@@ -16,8 +16,8 @@ EDGES   = ("rise", "fall")
 
 # Largest current that the source on Y may still draw at the end of a float
 # run. With A and AD apart only leakage and the charging of the middle nodes
-# flow, below 0.6 uA in the runs of imsep_cwsp_2; a stack that drove Y would
-# draw its drive current, near a milliampere.
+# flow: at most 0.52 uA in the runs of both cells at commit 4c1a62f. A stack
+# that drove Y would draw its drive current, near a milliampere.
 FLOAT_CURRENT = 10e-6
 
 
