@@ -16,7 +16,7 @@ PINS_imsep_cwsp_2 := A:input AD:input Y:tristate
 PINS_imsep_dly_1  := A:input X:output
 
 GDS       := $(CELLS:%=build/gds/%.gds)
-LEF       := $(CELLS:%=build/lef/%.lef)
+LEF       := $(CELLS:%=build/lef/%.lef) build/lef/imsep_dh.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DRAWING   := $(wildcard imsep/*.py imsep/layout/*.py) spec/template.toml
 
@@ -43,6 +43,10 @@ build/gds/%.gds: cells/%/layout.py $(DRAWING) $(VENV)/.installed
 
 lef: gds
 	$(STAGE) lef $(SUBMAKE) $(LEF)
+
+build/lef/imsep_dh.lef: imsep/layout/site.py imsep/layout/canvas.py imsep/template.py spec/template.toml $(VENV)/.installed
+	@mkdir -p $(@D)
+	PYTHONPATH=. $(PYTHON) imsep/layout/site.py $@
 
 build/lef/%.lef: build/gds/%.gds imsep/layout/lef.tcl
 	@mkdir -p $(@D)

@@ -266,5 +266,7 @@ The cases are listed in the following table.
 The first review also asked for [[rebuilt]] pairs for the site LEF and the
 generated Verilog. The pair for the cell LEFs (``lef/*.lef`` against
 ``build/lef/*.lef``) passes in ``signoff run`` of ``.ci/run`` at 7e9ad39. The
-site LEF and the generated Verilog are open as ``plan:view:imsep_dh`` and
-``plan:build:verilog_specify``.
+site LEF of the double-height rows, ``lef/imsep_dh.lef``, is written by
+``imsep/layout/site.py`` and is judged by that same pair. The generated
+Verilog models have pairs of their own. The model of ``imsep_rdff_1`` is
+written by hand until its Liberty exists, so it has no pair yet.

@@ -38,6 +38,8 @@ class Template:
     track_y_offset: float
     bands: dict[str, Band]
     layers: dict[str, tuple[int, int]]
+    site_class: str = "CORE"
+    site_symmetry: str = "Y"
 
     def horizontal_tracks(self, low: float, high: float) -> list[float]:
         first = int((low - self.track_y_offset) // self.track_y)
@@ -109,6 +111,8 @@ def load_template(path: Path | None = None, height: str = "single") -> Template:
             track_y_offset=_number(tracks["horizontal_offset_um"], "horizontal_offset_um"),
             bands=bands,
             layers={name: _layer(value, name) for name, value in data["layers"].items()},
+            site_class=row.get("site_class", "CORE"),
+            site_symmetry=row.get("site_symmetry", "Y"),
         )
     except KeyError as error:
         raise TemplateError(f"template {path} has no {error}") from error

@@ -29,6 +29,7 @@ The build steps are given in the following table. The committed views are copies
 |----------------|-----------------------------------------|---------------------------------|----------------|
 | `make gds`     | `klayout.db`                            | build/gds/NAME.gds              | none |
 | `make lef`     | Magic `lef write`                       | build/lef/NAME.lef              | lef/NAME.lef |
+| `make lef`     | `imsep/layout/site.py`, from the template | build/lef/imsep_dh.lef        | lef/imsep_dh.lef |
 | `make extract` | `signoff extract`                       | build/extracted/NAME.spice      | none |
 | `make lib`     | `python -m imsep.characterise`, ngspice | build/lib/imsep_CORNER.lib      | lib/imsep_CORNER.lib |
 | `make verilog` | `python -m imsep.verilog`, from the tt Liberty | build/verilog/NAME.v     | cells/NAME/NAME.v |
