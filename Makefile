@@ -14,6 +14,8 @@ SUBMAKE  := $(MAKE) --no-print-directory
 PINS_imsep_cwsp_1 := A:input AD:input Y:tristate
 PINS_imsep_cwsp_2 := A:input AD:input Y:tristate
 PINS_imsep_dly_1  := A:input X:output
+PINS_imsep_rdff_1 := D:input CWS:input EQGLB:input CLK:input RESET_B:input Q:output Q_N:output
+SITE_imsep_rdff_1 := imsep_dh
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef) build/lef/imsep_dh.lef
@@ -50,7 +52,7 @@ build/lef/imsep_dh.lef: imsep/layout/site.py imsep/layout/canvas.py imsep/templa
 
 build/lef/%.lef: build/gds/%.gds imsep/layout/lef.tcl
 	@mkdir -p $(@D)
-	CELL=$* GDS=$< LEF=$@ SITE=$(SITE) PINS="$(PINS_$*)" \
+	CELL=$* GDS=$< LEF=$@ SITE=$(or $(SITE_$*),$(SITE)) PINS="$(PINS_$*)" \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) imsep/layout/lef.tcl > build/lef/$*.out 2>&1 || \
 	    { cat build/lef/$*.out; exit 1; }
 	test -s $@

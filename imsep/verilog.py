@@ -95,6 +95,9 @@ def main(argv=None) -> int:
         library = read(path.read_text())
         BUILT.mkdir(parents=True, exist_ok=True)
         for name in args.cells or config.load_cells():
+            if name in config.DEFERRED:
+                print(f"verilog: {name} keeps its hand-written model: {config.DEFERRED[name]}")
+                continue
             source = CELLS / name / f"{name}.v"
             if not source.is_file():
                 raise VerilogError(f"{source} is missing")

@@ -103,3 +103,27 @@ def test_broken_cells_raise(name):
 def test_missing_file_raises(loader):
     with pytest.raises(ConfigError, match="is missing"):
         loader(MISSING)
+
+
+# ----------------------------------------------------------------------------
+# Cells left out of the Liberty
+# ----------------------------------------------------------------------------
+
+def test_deferred_cell_is_named():
+    from imsep.characterise.__main__ import chosen
+    kept, notes = chosen(["imsep_cwsp_1", "imsep_rdff_1", "imsep_dly_1"])
+    assert kept == ["imsep_cwsp_1", "imsep_dly_1"]
+    assert len(notes) == 1 and notes[0].startswith("imsep_rdff_1 is left out: ")
+
+
+# A cell with no recipe is kept, so that characterise() refuses it
+def test_unknown_cell_is_kept():
+    from imsep.characterise.__main__ import chosen
+    kept, notes = chosen(["nokit_inv_1"])
+    assert kept == ["nokit_inv_1"] and notes == []
+
+
+def test_only_deferred_cells_fail():
+    from imsep.characterise.__main__ import CharacteriseError, chosen
+    with pytest.raises(CharacteriseError, match="every cell"):
+        chosen(["imsep_rdff_1"])

@@ -35,6 +35,14 @@ def area(cell: str) -> float:
     return width * height
 
 
+def chosen(cells: list[str]) -> tuple[list[str], list[str]]:
+    """The cells to characterise, and a line for each one left out."""
+    kept = [cell for cell in cells if cell not in config.DEFERRED]
+    if not kept:
+        raise CharacteriseError("every cell of the library is deferred, so no Liberty can be written")
+    return kept, [f"{cell} is left out: {config.DEFERRED[cell]}" for cell in cells if cell in config.DEFERRED]
+
+
 def characterise(corner: config.Corner, cells: list[str], grid: config.Grid, workers: int) -> tuple[str, int]:
     """The corner's Liberty text and its count of transient and operating-point runs."""
     folder = RUNS / corner.name
@@ -76,7 +84,14 @@ def main(argv=None) -> int:
     unknown = [name for name in args.corners if name not in corners]
     if unknown:
         parser.error(f"no corner {' '.join(unknown)}; the limits give {' '.join(corners)}")
-    grid, cells = config.load_grid(), config.load_cells()
+    grid = config.load_grid()
+    try:
+        cells, notes = chosen(config.load_cells())
+    except (CharacteriseError, config.ConfigError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"characterise: {note}")
     LIB.mkdir(parents=True, exist_ok=True)
     for name in args.corners:
         corner, start = corners[name], time.monotonic()

@@ -135,6 +135,11 @@ def load_corners(path: Path = LIMITS) -> dict[str, Corner]:
     return corners
 
 
+# Cells of the library without Liberty yet, each with its reason; signoff's
+# logic, liberty and arcs items of these cells stand in signoff/pending
+DEFERRED = {"imsep_rdff_1": "its sequential Liberty, with constraints by bisection, comes in a later issue"}
+
+
 def load_cells(path: Path = SIGNOFF) -> list[str]:
     try:
         cells = _read(path)["library"]["cells"]

@@ -8,11 +8,11 @@ In the assembly, the P* inverter drives the A pin of imsep_cwsp_2 and the A pin 
 
 | Pin                | Driven by    | tt (fF) | ss (fF) |
 |--------------------|--------------|---------|---------|
-| A of imsep_cwsp_2  | P* inverter  | 29.84   | 28.42   |
+| A of imsep_cwsp_2  | P* inverter  | 29.96   | 28.55   |
 | A of imsep_dly_1   | P* inverter  | 9.94    | 9.33    |
-| AD of imsep_cwsp_2 | imsep_dly_1  | 29.12   | 27.91   |
+| AD of imsep_cwsp_2 | imsep_dly_1  | 29.80   | 28.68   |
 
-The P* inverter thus carries 39.8 fF at tt. The following table compares the kit's inverters on that load, interpolated from the kit's typical Liberty at an input slew of 50 ps.
+The P* inverter thus carries 39.9 fF at tt. These are the figures of `make report-lib` at commit 4c1a62f, with the capacitors on Y of the CWSP cells. The following table compares the kit's inverters on that load, interpolated from the kit's typical Liberty at an input slew of 50 ps.
 
 | P* inverter  | Input capacitance (fF) | Delay, rise / fall (ps) | Slew, rise / fall (ps) |
 |--------------|------------------------|-------------------------|------------------------|
