@@ -1,0 +1,2 @@
+* hand header: ideal elements need no models
+.temp 25
