@@ -2,7 +2,7 @@
 # Makefile                 Imsep library build and checks
 # ----------------------------------------------------------------------------
 
-CELLS    := imsep_cwsp_1 imsep_cwsp_2 imsep_dly_1
+CELLS    := imsep_cwsp_1 imsep_cwsp_2 imsep_dly_1 imsep_rdff_1
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
