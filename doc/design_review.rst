@@ -262,6 +262,19 @@ The cases are listed in the following table.
        ``signoff run`` at 9200587 (51.7 ps of cover at tt, 39.9% excess at
        ss), and again at de7f0c3 with the CWSP capacitors drawn (59.9 ps,
        41.9%). Mismatch is open as ``plan:study:montecarlo``.
+   * - H4
+     - The first layout of ``imsep_rdff_1`` is 130.64 um2, 2.48 times
+       ``sg13g2_dfrbp_1``, and 1.6 to 2.1 times slower from CLK to Q with
+       1.9 to 2.4 times the clock energy (``rdff_function`` in
+       ``signoff run`` at 4f33587). Its nets between islands are found by a
+       maze search on Metal1 and Metal2 that converged only with 1.2 um
+       between islands, and six nets cross the VDD rail on Metal2.
+     - medium
+     - None yet. The cell passes every layout check and its function, and
+       the D input sees the kit's load (2.08 against 2.06 fF at tt). A
+       denser floorplan with more of the wiring on Metal1 is the next step.
+     - Open as ``plan:cell:imsep_rdff_1_area``. The figures are stretch
+       rows of ``rdff_function``.
 
 The first review also asked for [[rebuilt]] pairs for the site LEF and the
 generated Verilog. The pair for the cell LEFs (``lef/*.lef`` against
