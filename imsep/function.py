@@ -2,16 +2,16 @@
 # function.py              Recompute flip-flop function beside sg13g2_dfrbp_1
 # ----------------------------------------------------------------------------
 
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from imsep import spice
 from imsep.characterise.decks import OPTIONS
-from imsep.strike.delta import RAMP_20_80, STEP, DeltaError, Waveforms, command, crossings, instance, subcircuit_ports
+from imsep.strike import delta
+from imsep.strike.delta import (RAMP_20_80, STEP, DeltaError, Waveforms, command, crossings, instance, read_vectors,
+                               subcircuit_ports, waveforms)
 
 CELL           = "imsep_rdff_1"
 KIT            = "sg13g2_dfrbp_1"
@@ -214,53 +214,16 @@ def columns() -> list[str]:
 
 
 def read_columns(path: Path, names: list[str], stop: float) -> Waveforms:
-    """The vectors that wrdata wrote, with wr_singlescale and wr_vecnames set."""
-    path = Path(path)
-    if not path.is_file():
-        raise FunctionError(f"{path} is missing, so ngspice wrote no waveforms")
-    lines = path.read_text(errors="replace").splitlines()
-    wanted = ["time", *names]
-    if not lines or lines[0].split() != wanted:
-        found = lines[0].strip() if lines else "nothing"
-        raise FunctionError(f"{path} starts with {found!r}, expected the columns {' '.join(wanted)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(wanted) or not all(map(math.isfinite, values)):
-            raise FunctionError(f"{path} line {number} not understood: {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise FunctionError(f"{path} holds {len(rows)} time points")
-
-    data = np.array(rows).T
-    if np.any(np.diff(data[0]) <= 0):
-        raise FunctionError(f"{path}: time does not increase at every point")
-    if data[0][-1] < stop * (1 - 1e-9):
-        raise FunctionError(f"{path} ends at {data[0][-1]:.4g} s, before the end of the run at {stop:.4g} s")
-    return Waveforms(data[0], dict(zip(names, data[1:])))
+    """The vectors that wrdata wrote, by their full names."""
+    return read_vectors(path, names, names, stop, FunctionError)
 
 
 def results(text: str, path: Path, names: list[str], stop: float) -> Waveforms:
-    try:
-        spice.check(text)
-    except spice.SpiceError as error:
-        raise FunctionError(str(error)) from error
-    return read_columns(path, names, stop)
+    return waveforms(text, path, names, stop, read_columns, FunctionError)
 
 
 def simulate(folder: Path, name: str, deck: str, names: list[str], stop: float) -> Waveforms:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.txt"
-    path.unlink(missing_ok=True)
-    try:
-        text = spice.run(folder, name, deck)
-    except spice.SpiceError as error:
-        raise FunctionError(str(error)) from error
-    return results(text, path, names, stop)
+    return delta.simulate(folder, name, deck, names, stop, read_columns, FunctionError)
 
 
 # ----------------------------------------------------------------------------

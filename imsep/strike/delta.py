@@ -59,16 +59,17 @@ class Waveforms:
         return self.volts[node]
 
 
-def read_waveforms(path: Path, nodes: list[str], stop: float) -> Waveforms:
-    """The node voltages that wrdata wrote, with wr_singlescale and wr_vecnames set."""
+def read_vectors(path: Path, vectors: list[str], keys: list[str], stop: float,
+                 error: type = DeltaError) -> Waveforms:
+    """The vectors that wrdata wrote, with wr_singlescale and wr_vecnames set, under the given keys."""
     path = Path(path)
     if not path.is_file():
-        raise DeltaError(f"{path} is missing, so ngspice wrote no waveforms")
+        raise error(f"{path} is missing, so ngspice wrote no waveforms")
     lines = path.read_text(errors="replace").splitlines()
-    columns = ["time", *(f"v({node})" for node in nodes)]
+    columns = ["time", *vectors]
     if not lines or lines[0].split() != columns:
         found = lines[0].strip() if lines else "nothing"
-        raise DeltaError(f"{path} starts with {found!r}, expected the columns {' '.join(columns)}")
+        raise error(f"{path} starts with {found!r}, expected the columns {' '.join(columns)}")
 
     rows = []
     for number, line in enumerate(lines[1:], 2):
@@ -78,38 +79,45 @@ def read_waveforms(path: Path, nodes: list[str], stop: float) -> Waveforms:
         except ValueError:
             values = []
         if len(values) != len(columns) or not all(map(math.isfinite, values)):
-            raise DeltaError(f"{path} line {number} not understood: {line.strip()!r}")
+            raise error(f"{path} line {number} not understood: {line.strip()!r}")
         rows.append(values)
     if len(rows) < 2:
-        raise DeltaError(f"{path} holds {len(rows)} time points")
+        raise error(f"{path} holds {len(rows)} time points")
 
     data = np.array(rows).T
     time = data[0]
     if np.any(np.diff(time) <= 0):
-        raise DeltaError(f"{path}: time does not increase at every point")
+        raise error(f"{path}: time does not increase at every point")
     if time[-1] < stop * (1 - 1e-9):
-        raise DeltaError(f"{path} ends at {time[-1]:.4g} s, before the end of the run at {stop:.4g} s")
-    return Waveforms(time, dict(zip(nodes, data[1:])))
+        raise error(f"{path} ends at {time[-1]:.4g} s, before the end of the run at {stop:.4g} s")
+    return Waveforms(time, dict(zip(keys, data[1:])))
 
 
-def waveforms(text: str, path: Path, nodes: list[str], stop: float) -> Waveforms:
+def read_waveforms(path: Path, nodes: list[str], stop: float) -> Waveforms:
+    """The node voltages of a run, by node name."""
+    return read_vectors(path, [f"v({node})" for node in nodes], nodes, stop)
+
+
+def waveforms(text: str, path: Path, nodes: list[str], stop: float, read=read_waveforms,
+              error: type = DeltaError) -> Waveforms:
     """The waveforms of a run, once its log shows no error."""
     try:
         spice.check(text)
-    except spice.SpiceError as error:
-        raise DeltaError(str(error)) from error
-    return read_waveforms(path, nodes, stop)
+    except spice.SpiceError as failure:
+        raise error(str(failure)) from failure
+    return read(path, nodes, stop)
 
 
-def simulate(folder: Path, name: str, deck: str, nodes: list[str], stop: float) -> Waveforms:
+def simulate(folder: Path, name: str, deck: str, nodes: list[str], stop: float, read=read_waveforms,
+             error: type = DeltaError) -> Waveforms:
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.txt"
     path.unlink(missing_ok=True)
     try:
         text = spice.run(folder, name, deck)
-    except spice.SpiceError as error:
-        raise DeltaError(str(error)) from error
-    return waveforms(text, path, nodes, stop)
+    except spice.SpiceError as failure:
+        raise error(str(failure)) from failure
+    return waveforms(text, path, nodes, stop, read, error)
 
 
 def crossings(time: np.ndarray, voltage: np.ndarray, level: float, rising: bool) -> list[float]:
