@@ -11,7 +11,7 @@ import pytest
 
 from imsep.layout import layers
 from imsep.layout.canvas import nm
-from imsep.layout.rdff import separation
+from imsep.layout.separation import separation
 from imsep.template import load_template
 
 from drawn import Drawn

@@ -7,7 +7,7 @@ import pytest
 
 from imsep.layout import layers
 from imsep.layout.canvas import LayoutError, nm
-from imsep.layout.rdff import separation
+from imsep.layout.separation import separation
 
 MEMBERS = ("imsep_rdff_1_d", "imsep_rdff_1_cws")
 
