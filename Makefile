@@ -41,7 +41,9 @@ gds: venv
 
 build/gds/%.gds: cells/%/layout.py $(DRAWING) $(VENV)/.installed
 	@mkdir -p $(@D)
-	PYTHONPATH=. $(PYTHON) $< $@
+	@start=$$(date +%s.%N) && PYTHONPATH=. $(PYTHON) $< $@ && \
+	    awk -v cell=$* -v start=$$start -v end=$$(date +%s.%N) \
+	        'BEGIN { printf "draw %-14s %6.1f s\n", cell, end - start }'
 
 lef: gds
 	$(STAGE) lef $(SUBMAKE) $(LEF)
@@ -76,7 +78,8 @@ views:
 # Checks
 # ----------------------------------------------------------------------------
 
-pytest: venv
+# The layout tests read build/gds, so each cell is drawn once before them
+pytest: gds
 	$(STAGE) pytest $(PYTHON) -m pytest -q
 
 signoff: library

@@ -2,6 +2,7 @@
 # template.py              Cell template from spec/template.toml
 # ----------------------------------------------------------------------------
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,6 +32,8 @@ class Template:
     site_width: float
     rail_width: float
     rails: tuple[tuple[float, str], ...]
+    rail_keepout: float
+    ntap_gap_max: float
     edge_zone: float
     track_x: float
     track_x_offset: float
@@ -59,9 +62,16 @@ def _layer(value, what: str) -> tuple[int, int]:
 
 
 def _number(value, what: str) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise TemplateError(f"{what} {value!r} is not a number")
     return float(value)
+
+
+def _positive(value, what: str) -> float:
+    number = _number(value, what)
+    if number <= 0:
+        raise TemplateError(f"{what} {value!r} is not a positive length")
+    return number
 
 
 def _band(entry) -> Band:
@@ -104,6 +114,8 @@ def load_template(path: Path | None = None, height: str = "single") -> Template:
             site_width=_number(row["site_width_um"], "site_width_um"),
             rail_width=_number(rails["width_um"], "width_um"),
             rails=tuple((_number(r["y_um"], "y_um"), r["net"]) for r in rails[height]),
+            rail_keepout=_positive(rails["keepout_um"], "keepout_um"),
+            ntap_gap_max=_positive(data["double"]["ntap_gap_max_um"], "ntap_gap_max_um"),
             edge_zone=_number(data["edges"]["zone_um"], "zone_um"),
             track_x=_number(tracks["vertical_pitch_um"], "vertical_pitch_um"),
             track_x_offset=_number(tracks["vertical_offset_um"], "vertical_offset_um"),

@@ -2,6 +2,8 @@
 # conftest.py              Shared fixtures for the layout tests
 # ----------------------------------------------------------------------------
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -38,3 +40,25 @@ def template():
 @pytest.fixture(scope="session")
 def rules(kit):
     return load_rules()
+
+
+# The layout tests read the GDS that make draws. A missing or stale file
+# fails them: a skip would pass a cell nobody drew, and an old file would
+# pass the cell as it was.
+@pytest.fixture(scope="session")
+def built(root):
+    def path(name: str) -> Path:
+        gds = root / "build" / "gds" / f"{name}.gds"
+        if not gds.is_file():
+            pytest.fail(f"{gds} is missing; run make gds first", pytrace=False)
+        if shutil.which("make") is None:
+            pytest.fail(f"make is not on PATH, so {gds} can't be checked for staleness", pytrace=False)
+        target = str(gds.relative_to(root))
+        status = subprocess.run(["make", "--no-print-directory", "-q", target], cwd=root,
+                                stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL).returncode
+        if status == 1:
+            pytest.fail(f"{gds} is older than its sources; run make gds first", pytrace=False)
+        if status != 0:
+            pytest.fail(f"make can't tell whether {gds} is up to date (exit {status})", pytrace=False)
+        return gds
+    return path

@@ -2,16 +2,13 @@
 # test_chain.py            Inverter chain drawing tests
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
-
 import klayout.db as db
 import pytest
 
 from imsep.layout import layers
 from imsep.layout.canvas import LayoutError, nm
 from imsep.layout.chain import ChainCell, Stage
+from imsep.layout.structure import rail_keepout
 
 from drawn import Drawn
 
@@ -26,11 +23,8 @@ STAGES = [(650, 1200, 300, 1), (650, 1200, 300, 1), (130, 1000, 500, 1), (130, 1
 
 
 @pytest.fixture(scope="module")
-def drawn(root, kit, tmp_path_factory):
-    path = tmp_path_factory.mktemp(NAME) / f"{NAME}.gds"
-    subprocess.run([sys.executable, str(root / "cells" / NAME / "layout.py"), str(path)],
-                   cwd=root, env={**os.environ, "PYTHONPATH": str(root)}, check=True, timeout=60)
-    return Drawn(path)
+def drawn(built):
+    return Drawn(built(NAME))
 
 
 # ----------------------------------------------------------------------------
@@ -69,6 +63,10 @@ def test_pins_not_shorted(drawn):
         assert len(hits) == 1, name
         owners.add(hits[0])
     assert len(owners) == len(PINS)
+
+
+def test_rail_keepout(drawn):
+    assert rail_keepout(drawn.layout, NAME) == []
 
 
 # ----------------------------------------------------------------------------

@@ -3,9 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
-import os
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
@@ -13,6 +10,7 @@ import pytest
 from imsep.layout import layers
 from imsep.layout.canvas import LayoutError, nm
 from imsep.layout.cwsp import CwspCell, Sizing
+from imsep.layout.structure import rail_keepout
 
 from drawn import Drawn
 
@@ -34,13 +32,8 @@ BASE = Sizing(pmos_fingers=7, nmos_fingers=6, pmos_finger_um=1.145, nmos_finger_
 
 
 @pytest.fixture(scope="module", params=sorted(CELLS))
-def drawn(request, root, kit, tmp_path_factory):
-    name = request.param
-    path = tmp_path_factory.mktemp(name) / f"{name}.gds"
-    subprocess.run([sys.executable, str(root / "cells" / name / "layout.py"), str(path)],
-                   cwd=root, env={**os.environ, "PYTHONPATH": str(root)},
-                   check=True, timeout=60)
-    return name, Drawn(path)
+def drawn(request, built):
+    return request.param, Drawn(built(request.param))
 
 
 # ----------------------------------------------------------------------------
@@ -117,6 +110,11 @@ def test_pins_not_shorted(drawn):
         assert len(hits) == 1, name
         owners.add(hits[0])
     assert len(owners) == len(PINS)
+
+
+def test_rail_keepout(drawn):
+    name, cell = drawn
+    assert rail_keepout(cell.layout, name) == []
 
 
 # ----------------------------------------------------------------------------

@@ -2,16 +2,13 @@
 # test_rdff_layout.py      Recompute flip-flop drawing tests
 # ----------------------------------------------------------------------------
 
-import os
-import subprocess
-import sys
-
 import klayout.db as db
 import pytest
 
 from imsep.layout import layers
 from imsep.layout.canvas import nm
-from imsep.layout.separation import separation
+from imsep.layout.separation import minimum_um, separation
+from imsep.layout.structure import ntap_openings, rail_keepout
 from imsep.template import load_template
 
 from drawn import Drawn
@@ -20,16 +17,11 @@ NAME    = "imsep_rdff_1"
 HEIGHT  = 7.56
 SIGNALS = ("CLK", "CWS", "D", "EQGLB", "Q", "Q_N", "RESET_B")
 MEMBERS = (f"{NAME}_d", f"{NAME}_cws")
-APART   = 2.50
 
 
 @pytest.fixture(scope="module")
-def drawn(root, kit, tmp_path_factory):
-    path = tmp_path_factory.mktemp(NAME) / f"{NAME}.gds"
-    subprocess.run([sys.executable, str(root / "cells" / NAME / "layout.py"), str(path)],
-                   cwd=root, env={**os.environ, "PYTHONPATH": str(root)},
-                   check=True, timeout=900)
-    return Drawn(path)
+def drawn(built):
+    return Drawn(built(NAME))
 
 
 def width(cell) -> int:
@@ -119,4 +111,17 @@ def test_stages_are_subcells(drawn):
 
 
 def test_stages_apart(drawn):
-    assert separation(drawn.layout) >= APART
+    assert separation(drawn.layout) >= minimum_um()
+
+
+# ----------------------------------------------------------------------------
+# Double-height structure
+# ----------------------------------------------------------------------------
+
+def test_rail_keepout(drawn):
+    assert rail_keepout(drawn.layout, NAME) == []
+
+
+# Raises with every opening that is too wide or crossed by more than GatPoly
+def test_ntap_openings(drawn):
+    ntap_openings(drawn.layout, NAME)

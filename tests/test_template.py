@@ -32,6 +32,8 @@ def test_single_row(template):
     assert template.site_width == 0.48
     assert template.rail_width == 0.44
     assert template.rails == ((0.0, "VSS"), (3.78, "VDD"))
+    assert template.rail_keepout == 0.355
+    assert template.ntap_gap_max == 1.00
     assert template.edge_zone == 0.48
     assert (template.track_x, template.track_x_offset) == (0.48, 0.0)
     assert (template.track_y, template.track_y_offset) == (0.42, 0.0)
@@ -61,6 +63,8 @@ def test_double_row(root):
     assert double.height == 7.56
     assert double.site == "imsep_dh"
     assert double.rails == ((0.0, "VSS"), (3.78, "VDD"), (7.56, "VSS"))
+    assert double.rail_keepout == 0.355
+    assert double.ntap_gap_max == 1.00
     assert double.bands["nwell"] == Band((31, 0), 1.75, 5.81, 0.24)
     assert double.bands["psd_pmos1"] == Band((14, 0), 3.96, 5.80, 0.07)
     assert double.bands["ptap1"] == Band((1, 0), 7.41, 7.71, 0.00)
@@ -116,6 +120,31 @@ def test_track_pitch_missing(root, tmp_path):
     path = variant(root, tmp_path, "horizontal_pitch_um = 0.42\n", "")
     with pytest.raises(TemplateError):
         load_template(path)
+
+
+@pytest.mark.parametrize("height", ["single", "double"])
+@pytest.mark.parametrize("line", ["keepout_um       = 0.355\n", "ntap_gap_max_um  = 1.00\n"],
+                         ids=["keepout", "ntap-gap"])
+def test_limit_missing(root, tmp_path, line, height):
+    with pytest.raises(TemplateError, match=line.split()[0]):
+        load_template(variant(root, tmp_path, line, ""), height)
+
+
+@pytest.mark.parametrize("height", ["single", "double"])
+@pytest.mark.parametrize("old, new", [
+    ("keepout_um       = 0.355", 'keepout_um       = "0.355"'),
+    ("keepout_um       = 0.355", "keepout_um       = nan"),
+    ("keepout_um       = 0.355", "keepout_um       = 0"),
+    ("keepout_um       = 0.355", "keepout_um       = -0.355"),
+    ("ntap_gap_max_um  = 1.00", "ntap_gap_max_um  = true"),
+    ("ntap_gap_max_um  = 1.00", "ntap_gap_max_um  = inf"),
+    ("ntap_gap_max_um  = 1.00", "ntap_gap_max_um  = 0.0"),
+    ("ntap_gap_max_um  = 1.00", "ntap_gap_max_um  = [1.00]"),
+], ids=["keepout-text", "keepout-nan", "keepout-zero", "keepout-negative",
+        "gap-flag", "gap-inf", "gap-zero", "gap-list"])
+def test_limit_not_a_length(root, tmp_path, old, new, height):
+    with pytest.raises(TemplateError, match=old.split()[0]):
+        load_template(variant(root, tmp_path, old, new), height)
 
 
 @pytest.mark.parametrize("old, new", [

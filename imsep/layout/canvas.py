@@ -148,9 +148,13 @@ class Canvas:
     # Template frame: wells, implants, taps, rails, boundary
     # ------------------------------------------------------------------------
 
-    def frame(self):
+    def frame(self, openings: tuple = ()):
+        """Wells, implants, taps, rails and boundary. The ntap strip is left
+        open over each (x0, x1) of openings, where poly crosses the VDD rail."""
         template = self.template
-        for band in template.bands.values():
+        for name, band in template.bands.items():
+            if name == "ntap" and openings:
+                continue
             self.box(band.layer, -band.overhang, band.low,
                      self.width + band.overhang, band.high)
 
@@ -158,10 +162,26 @@ class Canvas:
         for name, band in template.bands.items():
             if not (name.startswith("ptap") or name.startswith("ntap")):
                 continue
+            y = round((band.low + band.high) / 2, 3)
+            if not (name == "ntap" and openings):
+                for site in range(sites):
+                    self.contact_row(y, site * template.site_width, (site + 1) * template.site_width)
+                continue
+
+            # Contacts keep their Activ enclosure at the edge of an opening
+            pieces = self._pieces(openings)
+            for x0, x1 in pieces:
+                self.box(band.layer, x0, band.low, x1, band.high)
+            # A site cut by an opening must not crowd its neighbour's contacts
+            edge, last = self.rules["Cnt_c"], None
             for site in range(sites):
-                self.contact_row(round((band.low + band.high) / 2, 3),
-                                 site * template.site_width,
-                                 (site + 1) * template.site_width)
+                x0, x1 = site * template.site_width, (site + 1) * template.site_width
+                for low, high in pieces:
+                    start, stop = max(x0, round(low + edge, 3)), min(x1, round(high - edge, 3))
+                    if last is not None:
+                        start = max(start, round(last + self.rules["Cnt_b"], 3))
+                    if stop - start >= self.rules["Cnt_a"] - 1e-9:
+                        last = self.contact_row(y, start, stop)[-1].x1
 
         half = template.rail_width / 2
         for y, net in template.rails:
@@ -169,6 +189,18 @@ class Canvas:
             self.pin(net, Box(0, y - half, self.width, y + half), self.width / 2, y)
 
         self.box(layers.BOUNDARY, 0, 0, self.width, template.height)
+
+    def _pieces(self, openings: tuple) -> list[tuple[float, float]]:
+        pieces, start = [], 0.0
+        for x0, x1 in sorted(openings):
+            if x0 - start < self.rules["Act_a"] - 1e-9 and start > 0:
+                raise LayoutError(f"{self.name}: ntap piece {start}..{x0} is too narrow")
+            if x0 > start:
+                pieces.append((start, x0))
+            start = x1
+        if start < self.width:
+            pieces.append((start, self.width))
+        return pieces
 
     def pin(self, net: str, shape: Box, x: float, y: float):
         self.box(layers.METAL1_PIN, shape.x0, shape.y0, shape.x1, shape.y1)

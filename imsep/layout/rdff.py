@@ -1,180 +1,594 @@
 # ----------------------------------------------------------------------------
-# rdff.py                  Double-height recompute flip-flop placement
+# rdff.py                  Double-height recompute flip-flop from fixed lists
 # ----------------------------------------------------------------------------
 #
-# Both rows are drawn in lower-row coordinates; the upper row is flipped
-# about the VDD rail. Every gate has its poly contact in the channel: split
-# gates at two levels (NMOS low, PMOS high), shared gates at one. Output
-# strips cross the channel on Metal1, so the gates beside them sit farther
-# off. Nets between islands are found by a negotiated maze search on Metal1
-# and Metal2; only the Q loop is drawn by hand.
+# Each row is given in its own coordinates, y measured from its outer VSS
+# rail; the upper row is the lower one mirrored about the VDD rail. Columns
+# that carry a gate net into both rows cross the rail on GatPoly through an
+# opening of the middle ntap strip. Routes are fixed coordinates on the 5 nm
+# grid: Metal1 inside the cell, Metal2 for landings and short vertical bars,
+# Metal3 tracks along the row, and Metal4 for the two select nets that run
+# the length of the upper row. Only the pins sit on routing tracks.
 
-import heapq
-import random
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
-import numpy
 
 from imsep.layout import layers
-from imsep.layout.canvas import GRID_NM, Box, Canvas, LayoutError, fit, snap_down, snap_up
-from imsep.layout.cwsp import Sizing, rows
+from imsep.layout.canvas import Box, Canvas, LayoutError, fit
 from imsep.rules import Rules, load_rules
 from imsep.template import Template, load_template
 
-NAME = "imsep_rdff_1"
-RAILS = ("VDD", "VSS")
+NAME   = "imsep_rdff_1"
+SITES  = 19
 
-# Channel levels in lower-row y, um
-LOW_PAD   = 1.26
-HIGH_PAD  = 1.74
-PIN_PAD   = 1.68
-N_VIA     = 0.76
-P_VIA     = 2.58
-M2_LEVELS = (0.76, 1.26, 1.74, 2.16, 2.58, 3.00, 3.42)
+# Row coordinates start this far from the cell edge, so that the ntap piece
+# left of the first opening keeps the kit's least Activ area
+ORIGIN = 0.05
 
-# Router wire half width and Metal2 space, um
-M2_HALF   = 0.10
-M2_SPACE  = 0.21
+# Diffusion edges next to the rails, row y in um
+N_BOTTOM = 0.48
+P_BOTTOM = 2.06
 
-# Gate centre to strip centre, and island spacing
-PLAIN_GAP  = 0.255
-CROSS_GAP  = 0.75
-OPEN_EXTRA = 0.56
-ISLAND_GAP = 1.2
-
-# Pin landing off its pad or strap
-PAD_TOLERANCE   = 0.015
-PIN_REACH       = 0.24
-STRAP_TOLERANCE = 0.005
+# Route levels, row y in um: B to G are Metal3 tracks, C and D the channel
+# levels of gate contacts, G the level of gate contacts above the PMOS
+B = 0.865
+C = 1.275
+D = 1.755
+E = 2.165
+F = 2.575
+G = 3.25
 
 
 @dataclass(frozen=True)
-class Island:
-    """Strips and gates along a row, strip first and last."""
+class Strip:
+    p: str
+    n: str
+    p_cut: bool = True
+    n_cut: bool = True
 
-    p: tuple
-    n: tuple
-    p_um: tuple
-    n_um: tuple
-    pads: tuple = ()
+
+@dataclass(frozen=True)
+class Gate:
+    p: str
+    n: str
+    p_um: float
+    n_um: float
+    tall: bool = False
+
+
+@dataclass(frozen=True)
+class Group:
+    """Strips and gates along a row, a strip first and last; start is the
+    x of the first strip."""
+
+    start: float
+    strips: tuple
+    gates: tuple
     cell: str = ""
 
-    @property
-    def gates(self) -> int:
-        return len(self.p) // 2
+
+@dataclass(frozen=True)
+class Pad:
+    """Gate contact at (x, y); via pads take a Via1 landing on Metal1."""
+
+    upper: bool
+    x: float
+    y: float
+    net: str
+    via: bool = False
+
+
+@dataclass(frozen=True)
+class Stack:
+    """Vias at one point, from the lowest named to the highest. Metal1 lands
+    along the column ('v') or across it ('a')."""
+
+    upper: bool
+    x: float
+    y: float
+    vias: str
+    m1: str = "v"
+    m2: str = "a"
+
+
+@dataclass(frozen=True)
+class Wire:
+    upper: bool
+    layer: str
+    points: tuple
+
+
+@dataclass(frozen=True)
+class Fill:
+    """Metal added where a landing alone would be below the least area."""
+
+    upper: bool
+    layer: str
+    box: tuple
+
+
+@dataclass(frozen=True)
+class Pin:
+    upper: bool
+    net: str
+    box: tuple
+    x: float
+    y: float
+
+
+def S(p, n=None, p_cut=True, n_cut=True):
+    return Strip(p, p if n is None else n, p_cut, n_cut)
+
+
+def T(p, n, p_um, n_um, tall=False):
+    return Gate(p, n, p_um, n_um, tall)
 
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 
-# Lower row, left to right
-D_STAGE = Island(("VDD", "D", "pd0", "eqn", "pd1", "clkp", "ma"),
-                 ("VSS", "D", "nd0", "EQGLB", "nd1", "clkn", "ma"),
-                 (0.84, 0.84, 0.84), (0.55, 0.55, 0.55), ("pin",), f"{NAME}_d")
-INPUTS  = Island(("eqn", "EQGLB", "VDD", "CLK", "clkn"),
-                 ("eqn", "EQGLB", "VSS", "CLK", "clkn"),
-                 (0.64, 0.84), (0.42, 0.55), ("pin", "pin"))
-CLOCK   = Island(("clkp", "clkn", "VDD", "ma", "mb"),
-                 ("clkp", "clkn", "VSS", "ma", "mb"),
-                 (0.84, 0.84), (0.55, 0.55), ("any", "any"))
-MASTER  = Island(("pf0", "RESET_B", "VDD", "mb", "pf0", "clkn", "ma"),
-                 ("VSS", "RESET_B", "nf0", "mb", "nf1", "clkp", "ma"),
-                 (0.64, 0.64, 0.64), (0.55, 0.55, 0.55), ("pin", "any"))
+# Lower row: select inverter, D stage, master feedback, clock inverter,
+# feedback inverter and positive clock
+LOWER = (
+    Group(0.28, (S("eqnl"), S("VDD", "VSS")),
+          (T("EQGLB", "EQGLB", 0.64, 0.42, True),)),
+    Group(0.79, (S("VDD", "VSS"), S("pd0", "nd0", False, False), S("pd1", "nd1", False, False), S("ma")),
+          (T("D", "D", 0.74, 0.55), T("eqnl", "EQGLB", 0.84, 0.55), T("clkpl", "clkn", 0.84, 0.55)),
+          f"{NAME}_d"),
+    Group(2.32, (S("ma"), S("pf0", "nf1", True, False), S("VDD", "nf0", True, False), S("pf0", "VSS")),
+          (T("clkn", "clkpl", 0.64, 0.55), T("RESET_B", "RESET_B", 0.64, 0.55, True),
+           T("mb", "mb", 0.64, 0.55))),
+    Group(4.36, (S("VDD", "VSS"), S("clkn")),
+          (T("CLK", "CLK", 1.20, 0.90),)),
+    Group(5.38, (S("mb"), S("VDD", "VSS"), S("clkpl")),
+          (T("ma", "ma", 0.64, 0.42, True), T("clkn", "clkn", 0.64, 0.42, True))),
+)
 
-# Upper row, left to right
-Q_STAGE  = Island(("VDD", "sb", "Q"), ("VSS", "sb", "Q"), (1.12,), (0.74,), ("high",))
-QN_STAGE = Island(("VDD", "Q", "Q_N"), ("VSS", "Q", "Q_N"), (1.12,), (0.74,), ("pin",))
-SLAVE    = Island(("VDD", "ma", "pt0", "clkn", "sa", "clkp", "pk0", "sb", "VDD"),
-                  ("VSS", "ma", "nt0", "clkp", "sa", "clkn", "nk0", "sb", "VSS"),
-                  (0.84, 0.84, 0.64, 0.64), (0.55, 0.55, 0.42, 0.42), ("any", "", "", "any"))
-NAND     = Island(("VDD", "RESET_B", "sb", "sa", "VDD"), ("VSS", "RESET_B", "nn0", "sa", "sb"),
-                  (0.64, 0.64), (0.55, 0.55), ("any", "any"))
-CWS_STAGE = Island(("ma", "clkp", "ps1", "EQGLB", "ps0", "CWS", "VDD"),
-                   ("ma", "clkn", "ns1", "eqn", "ns0", "CWS", "VSS"),
-                   (0.84, 0.84, 0.84), (0.55, 0.55, 0.55), ("", "", "pin"), f"{NAME}_cws")
-
-LOWER = (D_STAGE, INPUTS, CLOCK, MASTER)
-UPPER = (Q_STAGE, QN_STAGE, SLAVE, NAND, CWS_STAGE)
-
-# Pins that are also routed inside the cell take a second contact level
-ROUTED_PINS = {"EQGLB", "RESET_B"}
-
-# ----------------------------------------------------------------------------
-# Router settings
-# ----------------------------------------------------------------------------
-
-# The seed and costs below are the ones that converge for this floorplan;
-# change any of them and the search may need more rounds or fail.
-NEGOTIATION_ROUNDS = 150
-HISTORY_STEP       = 10.0
-PRESSURE_GROWTH    = 1.3
-FULL_ROUND         = 3
-ROUTE_SEED         = 1
-
-GRID          = 0.12
-TURN_COST     = 8
-CROSSING_COST = 5
-CHANNEL_COST  = 2
-M1_COST       = 1.5
-VIA_COST      = 12
-M1_SPACE      = 0.18
-M1_EDGE       = 0.09
-RAIL_KEEP     = 0.31
-
-
-@dataclass
-class Terminal:
-    net: str
-    upper: bool
-    x: float
-    levels: tuple
-    kind: str
-    anchor: tuple = ()
-
-
-@dataclass
-class Placed:
-    island: Island
-    upper: bool
-    strips: list
-    gates: list
-    left: float
-    right: float
-    tracks: dict = field(default_factory=dict)
-
-
-@dataclass
-class Route:
-    net: str
-    metal1: list = field(default_factory=list)
-    metal2: list = field(default_factory=list)
-    vias: list = field(default_factory=list)
+# Upper row: select inverter, outputs, slave NAND, keeper, clocked inverter
+# from the master, positive clock and the CWS stage
+UPPER = (
+    Group(0.28, (S("eqnu"), S("VDD", "VSS"), S("Q")),
+          (T("EQGLB", "EQGLB", 0.64, 0.42, True), T("sb", "sb", 1.20, 0.95))),
+    Group(1.81, (S("Q_N"), S("VDD", "VSS"), S("sb", "nn0", True, False), S("VDD", "sb")),
+          (T("Q", "Q", 0.64, 0.42), T("sa", "sa", 1.20, 0.80), T("RESET_B", "RESET_B", 0.84, 0.80, True))),
+    Group(3.85, (S("VDD", "VSS"), S("pk0", "nk0", False, False), S("sa"), S("pc0", "nc0", False, False),
+                 S("VDD", "VSS"), S("clkpu")),
+          (T("sb", "sb", 0.42, 0.42), T("clkpu", "clkn", 0.42, 0.42), T("clkn", "clkpu", 0.96, 0.55),
+           T("ma", "ma", 0.96, 0.55, True), T("clkn", "clkn", 1.20, 0.90, True))),
+    Group(6.91, (S("VDD", "VSS"), S("ps0", "ns0", False, False), S("ps1", "ns1", False, False), S("ma")),
+          (T("CWS", "CWS", 0.84, 0.55), T("EQGLB", "eqnu", 0.84, 0.55), T("clkpu", "clkn", 0.64, 0.55)),
+          f"{NAME}_cws"),
+)
 
 
 # ----------------------------------------------------------------------------
-# Drawing pen for either row
+# Gate contacts
 # ----------------------------------------------------------------------------
 
-class Pen:
-    """Canvas calls in lower-row y, flipped about the VDD rail for the upper row."""
+L, U = False, True
 
-    def __init__(self, canvas: Canvas, height: float, upper: bool, metal: list):
-        self.canvas = canvas
-        self.height = height
-        self.upper = upper
-        self.metal = metal
+PADS = (
+    Pad(L, 0.62,  C, "EQGLB"),
+    Pad(L, 0.96,  D, "D"),
+    Pad(L, 1.46,  C, "EQGLB"),
+    Pad(L, 1.555, G, "eqnl", True),
+    Pad(L, 1.95,  C, "clkn", True),
+    Pad(L, 2.065, G, "clkpl", True),
+    Pad(L, 2.575, G, "clkn", True),
+    Pad(L, 2.685, C, "clkpl", True),
+    Pad(L, 3.595, C, "mb", True),
+    Pad(L, 4.505, D, "CLK"),
+    Pad(L, 5.745, C, "ma", True),
+    Pad(L, 6.035, D, "clkn", True),
 
-    def y(self, value: float) -> float:
-        return round(self.height - value, 3) if self.upper else value
+    Pad(U, 0.385, G, "EQGLB", True),
+    Pad(U, 0.935, D, "sb", True),
+    Pad(U, 2.175, D, "Q", True),
+    Pad(U, 2.66,  D, "sa", True),
+    Pad(U, 3.17,  D, "RESET_B"),
+    Pad(U, 4.105, D, "sb"),
+    Pad(U, 4.53,  C, "clkn"),
+    Pad(U, 4.615, G, "clkpu", True),
+    Pad(U, 5.235, C, "clkpu", True),
+    Pad(U, 5.235, D, "clkn", True),
+    Pad(U, 5.55,  G, "ma"),
+    Pad(U, 6.035, D, "clkn", True),
+    Pad(U, 7.165, D, "CWS"),
+    Pad(U, 7.59,  C, "eqnu", True),
+    Pad(U, 7.675, G, "EQGLB", True),
+    Pad(U, 8.075, C, "clkn", True),
+    Pad(U, 8.185, G, "clkpu", True),
+)
 
-    def box(self, spec, x0, y0, x1, y1, net: str = "") -> Box:
-        low, high = sorted((self.y(y0), self.y(y1)))
-        shape = self.canvas.box(spec, round(x0, 3), low, round(x1, 3), high)
-        if spec == layers.METAL1:
-            self.metal.append((net, (shape.x0, shape.y0, shape.x1, shape.y1)))
-        return shape
+
+# ----------------------------------------------------------------------------
+# Routes
+# ----------------------------------------------------------------------------
+
+STACKS = (
+    # lower row
+    Stack(L, 0.28,  G, "12", "a"), Stack(L, 1.555, G, "12", "a"),
+    Stack(L, 1.95,  C, "1"), Stack(L, 1.95, F, "2"),
+    Stack(L, 2.575, G, "1", "a"), Stack(L, 2.575, F, "2"),
+    Stack(L, 4.87,  F, "12"),
+    Stack(L, 6.035, D, "1"), Stack(L, 6.035, F, "2"),
+    Stack(L, 2.065, G, "12", "a"), Stack(L, 2.685, C, "12"),
+    Stack(L, 6.40,  C, "12"), Stack(L, 6.40, G, "12", "a"),
+    Stack(L, 2.32,  B, "12"),
+    Stack(L, 5.745, C, "1"), Stack(L, 5.745, B, "2"),
+    Stack(L, 3.595, C, "1"), Stack(L, 3.595, D, "2"),
+    Stack(L, 5.38,  D, "12"),
+    Stack(L, 2.83,  E, "12"), Stack(L, 3.85, E, "12"),
+
+    # upper row
+    Stack(U, 0.28,  C, "123"), Stack(U, 7.59, 1.255, "123"),
+    Stack(U, 0.385, G, "123", "a"), Stack(U, 7.675, G, "123", "a"),
+    Stack(U, 0.935, D, "1"), Stack(U, 0.935, F, "2"),
+    Stack(U, 2.83,  F, "12"),
+    Stack(U, 3.34,  0.725, "1"),
+    Stack(U, 3.85,  D, "1"), Stack(U, 3.85, F, "2"),
+    Stack(U, 2.66,  D, "1"), Stack(U, 2.66, E, "2"),
+    Stack(U, 1.30,  C, "12"), Stack(U, 2.175, D, "1", "v", "v"), Stack(U, 2.175, C, "2"),
+    Stack(U, 4.87,  E, "12"),
+    Stack(U, 4.36,  C, "1"), Stack(U, 4.36, D, "2"),
+    Stack(U, 5.235, D, "12"), Stack(U, 6.035, D, "12"),
+    Stack(U, 8.075, C, "1", "v", "v"), Stack(U, 8.075, D, "2"),
+    Stack(U, 4.615, G, "12", "a"), Stack(U, 6.40, G, "12", "a"),
+    Stack(U, 5.235, C, "12"), Stack(U, 6.40, C, "12"),
+    Stack(U, 6.40,  F, "12"),
+    Stack(U, 8.185, G, "1", "a"), Stack(U, 8.185, F, "2"),
+    Stack(U, 5.48,  G, "1", "a"), Stack(U, 5.48, E, "2"),
+    Stack(U, 8.44,  E, "12"),
+)
+
+WIRES = (
+    # lower row: Metal1
+    Wire(L, "M1", ((0.62, C), (1.46, C))),
+    Wire(L, "M1", ((0.28, 2.70), (0.28, G))),
+    Wire(L, "M1", ((6.40, 2.70), (6.40, G))),
+
+    # lower row: Metal2 bars
+    Wire(L, "M2", ((1.95, C), (1.95, F))),
+    Wire(L, "M2", ((2.575, G), (2.575, F))),
+    Wire(L, "M2", ((6.035, D), (6.035, F))),
+    Wire(L, "M2", ((5.745, C), (5.745, B))),
+    Wire(L, "M2", ((3.595, C), (3.595, D))),
+
+    # lower row: Metal3 tracks
+    Wire(L, "M3", ((0.28, G), (1.555, G))),
+    Wire(L, "M3", ((1.95, F), (6.035, F))),
+    Wire(L, "M3", ((2.065, G), (6.40, G))),
+    Wire(L, "M3", ((2.685, C), (6.40, C))),
+    Wire(L, "M3", ((2.32, B), (5.745, B))),
+    Wire(L, "M3", ((3.595, D), (5.38, D))),
+    Wire(L, "M3", ((2.83, E), (3.85, E))),
+
+    # upper row: Metal1
+    Wire(U, "M1", ((4.53, C), (4.36, C))),
+    Wire(U, "M1", ((6.40, 2.70), (6.40, G))),
+    Wire(U, "M1", ((5.55, G), (5.48, G))),
+
+    # upper row: Metal2 bars
+    Wire(U, "M2", ((0.935, D), (0.935, F))),
+    Wire(U, "M2", ((3.34, 0.725), (3.85, 0.725))),
+    Wire(U, "M2", ((3.85, 0.725), (3.85, F))),
+    Wire(U, "M2", ((2.66, D), (2.66, E))),
+    Wire(U, "M2", ((2.175, D), (2.175, C))),
+    Wire(U, "M2", ((4.36, C), (4.36, D))),
+    Wire(U, "M2", ((8.075, C), (8.075, D))),
+    Wire(U, "M2", ((8.185, G), (8.185, F))),
+    Wire(U, "M2", ((5.48, G), (5.48, E))),
+
+    # upper row: Metal3 tracks
+    Wire(U, "M3", ((0.935, F), (3.85, F))),
+    Wire(U, "M3", ((2.66, E), (4.87, E))),
+    Wire(U, "M3", ((1.30, C), (2.175, C))),
+    Wire(U, "M3", ((4.36, D), (8.075, D))),
+    Wire(U, "M3", ((4.615, G), (6.40, G))),
+    Wire(U, "M3", ((5.235, C), (6.40, C))),
+    Wire(U, "M3", ((6.40, F), (8.185, F))),
+    Wire(U, "M3", ((5.48, E), (8.44, E))),
+
+    # upper row: Metal4 select nets
+    Wire(U, "M4", ((0.28, C), (7.59, C))),
+    Wire(U, "M4", ((0.385, G), (7.675, G))),
+)
+
+FILLS = (
+    # Metal1 beside gate contacts and via landings
+    Fill(L, "M1", (1.845, 1.13, 2.055, 1.56)),
+    Fill(L, "M1", (2.58, 1.13, 2.79, 1.56)),
+    Fill(L, "M1", (3.49, 1.13, 3.70, 1.56)),
+    Fill(L, "M1", (5.64, 1.13, 6.00, 1.42)),
+    Fill(L, "M1", (5.72, 1.61, 6.14, 1.90)),
+    Fill(U, "M1", (0.66, 1.61, 1.04, 1.90)),
+    Fill(U, "M1", (2.07, 1.47, 2.28, 1.90)),
+    Fill(U, "M1", (2.555, 1.47, 2.765, 1.90)),
+    Fill(U, "M1", (3.235, 0.40, 3.445, 0.87)),
+    Fill(U, "M1", (3.745, 1.61, 4.185, 1.90)),
+    Fill(U, "M1", (5.13, 0.99, 5.34, 1.42)),
+    Fill(U, "M1", (5.13, 1.61, 5.45, 1.90)),
+    Fill(U, "M1", (5.335, 3.065, 5.63, 3.38)),
+    Fill(U, "M1", (5.72, 1.61, 6.14, 1.90)),
+    Fill(U, "M1", (7.485, 1.13, 7.695, 1.56)),
+    Fill(U, "M1", (7.97, 1.13, 8.18, 1.56)),
+
+    # Metal2 under stacked vias
+    Fill(L, "M2", (0.135, 3.15, 1.70, 3.35)),
+    Fill(L, "M2", (1.92, 2.885, 2.21, 3.42)),
+    Fill(L, "M2", (2.175, 0.765, 2.895, 0.965)),
+    Fill(L, "M2", (2.325, 1.175, 3.045, 1.375)),
+    Fill(L, "M2", (2.685, 2.065, 3.995, 2.265)),
+    Fill(L, "M2", (4.51, 2.475, 5.23, 2.675)),
+    Fill(L, "M2", (4.80, 1.655, 5.525, 1.855)),
+    Fill(L, "M2", (6.255, 1.175, 6.975, 1.375)),
+    Fill(L, "M2", (6.255, 3.15, 6.975, 3.35)),
+    Fill(U, "M2", (0.135, 1.175, 0.855, 1.375)),
+    Fill(U, "M2", (0.135, 3.15, 0.855, 3.35)),
+    Fill(U, "M2", (1.155, 1.175, 2.32, 1.375)),
+    Fill(U, "M2", (2.685, 2.475, 3.44, 2.675)),
+    Fill(U, "M2", (4.39, 2.065, 5.115, 2.265)),
+    Fill(U, "M2", (4.47, 2.90, 4.76, 3.42)),
+    Fill(U, "M2", (5.09, 1.175, 6.545, 1.375)),
+    Fill(U, "M2", (5.09, 1.655, 6.18, 1.855)),
+    Fill(U, "M2", (6.255, 2.475, 6.545, 3.35)),
+    Fill(U, "M2", (7.445, 0.855, 7.735, 1.355)),
+    Fill(U, "M2", (7.53, 2.90, 7.82, 3.42)),
+    Fill(U, "M2", (7.86, 2.065, 8.585, 2.265)),
+
+    # Metal3 under the Metal4 select nets
+    Fill(U, "M3", (0.135, 1.175, 0.855, 1.375)),
+    Fill(U, "M3", (7.23, 1.155, 7.95, 1.355)),
+    Fill(U, "M3", (0.135, 3.15, 0.855, 3.35)),
+    Fill(U, "M3", (7.315, 3.15, 8.035, 3.35)),
+)
+
+# Pin shapes on Metal1, row coordinates, each holding a track crossing
+PINS = (
+    Pin(L, "D",       (0.765, 1.575, 1.065, 1.90), 0.96, 1.68),
+    Pin(L, "EQGLB",   (1.245, 1.145, 1.54, 1.405), 1.44, 1.26),
+    Pin(L, "CLK",     (4.12, 1.575, 4.585, 1.885), 4.32, 1.68),
+    Pin(U, "Q",       (1.195, 0.735, 1.535, 0.945), 1.44, 0.84),
+    Pin(U, "Q_N",     (1.725, 0.735, 2.015, 0.945), 1.92, 0.84),
+    Pin(U, "RESET_B", (3.09, 1.575, 3.46, 1.885),  3.36, 1.68),
+    Pin(U, "CWS",     (7.00, 1.47, 7.305, 1.90),   7.20, 1.68),
+)
+
+
+# ----------------------------------------------------------------------------
+# The cell
+# ----------------------------------------------------------------------------
+
+class RdffCell:
+    def __init__(self, name: str = NAME, template: Template | None = None,
+                 rules: Rules | None = None):
+        self.name = name
+        self.template = template or load_template(height="double")
+        self.rules = rules or load_rules()
+        rules = self.rules
+        self.height = self.template.height
+        self.gate = rules["Gat_a"]
+        self.cut = rules["Cnt_a"]
+        self.offset = round(self.gate / 2 + rules["Cnt_f"] + self.cut / 2, 3)
+        self.end = round(self.cut / 2 + rules["Cnt_c"], 3)
+        self.pad_half = round(self.cut / 2 + rules["Cnt_d"], 3)
+        self.endcap = rules["Gat_c"]
+        self.m1_cap = rules["M1_c1"]
+        self.via = rules["V1_a"]
+        self.n_cut_top = round(C - self.via / 2 - rules["V1_c1"] - rules["M1_b"] - self.m1_cap, 3)
+
+    # ------------------------------------------------------------------------
+    # Coordinates
+    # ------------------------------------------------------------------------
+
+    def y(self, value: float, upper: bool) -> float:
+        return round(self.height - value, 3) if upper else round(value, 3)
+
+    def put(self, canvas: Canvas, spec, upper: bool, x0: float, y0: float, x1: float, y1: float) -> Box:
+        first, second = self.y(y0, upper), self.y(y1, upper)
+        return canvas.box(spec, round(x0 + ORIGIN, 3), min(first, second), round(x1 + ORIGIN, 3),
+                          max(first, second))
+
+    def gate_x(self, group: Group, index: int) -> float:
+        return round(group.start + self.offset + 2 * self.offset * index, 3)
+
+    def strip_x(self, group: Group, index: int) -> float:
+        return round(group.start + 2 * self.offset * index, 3)
+
+    def tall_columns(self) -> list[float]:
+        lower = sorted(self.gate_x(g, i) for g in LOWER for i, gate in enumerate(g.gates) if gate.tall)
+        upper = sorted(self.gate_x(g, i) for g in UPPER for i, gate in enumerate(g.gates) if gate.tall)
+        if lower != upper:
+            raise LayoutError(f"{self.name}: tall columns {lower} below and {upper} above do not line up")
+        return lower
+
+    def openings(self) -> tuple:
+        """Openings of the middle ntap strip, one around each run of tall columns."""
+        reach = round(self.gate / 2 + self.rules["Gat_d"], 3)
+        spans = []
+        for x in self.tall_columns():
+            x0, x1 = round(x + ORIGIN - reach, 3), round(x + ORIGIN + reach, 3)
+            if spans and x0 - spans[-1][1] < self.rules["Act_a"] + 2 * self.rules["Cnt_c"] + self.cut:
+                spans[-1] = (spans[-1][0], x1)
+            else:
+                spans.append((x0, x1))
+        for x0, x1 in spans:
+            if x1 - x0 > self.template.ntap_gap_max + 1e-9:
+                raise LayoutError(f"{self.name}: ntap opening {x0}..{x1} is wider than "
+                                  f"{self.template.ntap_gap_max} um")
+        return tuple(spans)
+
+    # ------------------------------------------------------------------------
+    # Drawing
+    # ------------------------------------------------------------------------
+
+    def draw(self) -> Canvas:
+        width = round(SITES * self.template.site_width, 3)
+        canvas = Canvas(self.name, width, self.template, self.rules)
+        canvas.frame(self.openings())
+        targets = {}
+        for row, upper in ((LOWER, False), (UPPER, True)):
+            ends = [self.strip_x(group, len(group.strips) - 1) for group in row]
+            starts = [group.start for group in row]
+            for index, group in enumerate(row):
+                target = canvas
+                if group.cell:
+                    target = targets.setdefault(group.cell, Child(canvas, group.cell))
+                shared = index > 0 and abs(ends[index - 1] - group.start) < 1e-6
+                followed = index + 1 < len(row) and abs(starts[index + 1] - ends[index]) < 1e-6
+                after = row[index + 1].gates[0] if followed else None
+                self._group(target, group, upper, shared, after)
+        for pad in PADS:
+            self._pad(canvas, pad)
+        for stack in STACKS:
+            self._stack(canvas, stack)
+        for wire in WIRES:
+            self._wire(canvas, wire)
+        for fill in FILLS:
+            spec = {"M1": layers.METAL1, "M2": layers.METAL2, "M3": layers.METAL3}[fill.layer]
+            self.put(canvas, spec, fill.upper, *fill.box)
+        for pin in PINS:
+            self._pin(canvas, pin)
+        return canvas
+
+    def _group(self, canvas: Canvas, group: Group, upper: bool, shared: bool, after: Gate | None):
+        end, last = self.end, len(group.gates) - 1
+
+        # Diffusion, one box per gate. A wider box runs on past the strip
+        # so that its drain keeps the kit's least extension beyond the gate.
+        step = round(self.rules["Act_c"] - (self.offset - self.gate / 2), 3)
+        for index, gate in enumerate(group.gates):
+            left = self.strip_x(group, index) - (end if index == 0 and not shared else step)
+            right = self.strip_x(group, index + 1) + (end if index == last and after is None else step)
+            for bottom, width in ((P_BOTTOM, gate.p_um), (N_BOTTOM, gate.n_um)):
+                self.put(canvas, layers.ACTIV, upper, left, bottom, right, bottom + width)
+
+        # Strips
+        edge = self.rules["Cnt_c"]
+        rail_vdd = self.template.rails[1][0] - self.template.rail_width / 2
+        for index, strip in enumerate(group.strips):
+            if index == 0 and shared:
+                continue
+            near = [group.gates[gate] for gate in (index - 1, index) if 0 <= gate <= last]
+            if index == last + 1 and after is not None:
+                near.append(after)
+            p_top = round(P_BOTTOM + min(gate.p_um for gate in near), 3)
+            n_top = round(N_BOTTOM + min(gate.n_um for gate in near), 3)
+            x = self.strip_x(group, index)
+            p_span = n_span = None
+            if strip.p_cut:
+                cuts = self._column(canvas, x, P_BOTTOM + edge, p_top - edge, upper)
+                p_span = (cuts[0] - self.m1_cap, rail_vdd if strip.p == "VDD" else cuts[1] + self.m1_cap)
+                self._m1(canvas, x, *p_span, upper)
+            if strip.n_cut:
+                cuts = self._column(canvas, x, N_BOTTOM + edge, min(n_top - edge, self.n_cut_top), upper)
+                n_span = (0.0 if strip.n == "VSS" else cuts[0] - self.m1_cap, cuts[1] + self.m1_cap)
+                self._m1(canvas, x, *n_span, upper)
+            if p_span and n_span and strip.p == strip.n:
+                self._m1(canvas, x, n_span[1], p_span[0], upper)
+
+        # Gates
+        for index, gate in enumerate(group.gates):
+            x = self.gate_x(group, index)
+            left, right = round(x - self.gate / 2, 3), round(x + self.gate / 2, 3)
+            n_low = round(N_BOTTOM - self.endcap, 3)
+            p_low = round(P_BOTTOM - self.endcap, 3)
+            p_high = round(P_BOTTOM + gate.p_um + self.endcap, 3)
+            pads = self._pads_on(x, upper)
+            if gate.tall:
+                if not upper:
+                    self.put(canvas, layers.GATPOLY, False, left, n_low, right, self.height - n_low)
+                continue
+            n_pads = [pad.y for pad in pads if pad.y < (C + D) / 2]
+            p_pads = [pad.y for pad in pads if pad.y > (C + D) / 2]
+            if gate.p == gate.n:
+                if not pads:
+                    raise LayoutError(f"{self.name}: gate {gate.p} at x = {x} has no contact")
+                high = max([p_high] + [y + self.pad_half for y in p_pads])
+                self.put(canvas, layers.GATPOLY, upper, left, n_low, right, high)
+                continue
+            if len(n_pads) != 1 or len(p_pads) != 1:
+                raise LayoutError(f"{self.name}: split gate at x = {x} needs one contact per part")
+            n_high = round(n_pads[0] + self.pad_half, 3)
+            p_low = round(min(p_low, p_pads[0] - self.pad_half), 3)
+            p_high = round(max(p_high, p_pads[0] + self.pad_half), 3)
+            if p_low - n_high < self.rules["Gat_b"] - 1e-9:
+                raise LayoutError(f"{self.name}: split gate at x = {x} leaves {p_low - n_high:.3f} um")
+            self.put(canvas, layers.GATPOLY, upper, left, n_low, right, n_high)
+            self.put(canvas, layers.GATPOLY, upper, left, p_low, right, p_high)
+
+    def _pads_on(self, x: float, upper: bool) -> list[Pad]:
+        reach = self.pad_half + self.gate / 2
+        return [pad for pad in PADS if pad.upper == upper and abs(pad.x - x) < reach - 1e-9]
+
+    def _column(self, canvas: Canvas, x: float, low: float, high: float, upper: bool) -> tuple:
+        left = round(x - self.cut / 2, 3)
+        starts = fit(round(low, 3), round(high, 3), self.cut, self.rules["Cnt_b"], self.name)
+        for start in starts:
+            self.put(canvas, layers.CONT, upper, left, start, left + self.cut, start + self.cut)
+        return starts[0], round(starts[-1] + self.cut, 3)
+
+    def _m1(self, canvas: Canvas, x: float, low: float, high: float, upper: bool):
+        half = self.cut / 2
+        self.put(canvas, layers.METAL1, upper, x - half, low, x + half, high)
+
+    def _pad(self, canvas: Canvas, pad: Pad):
+        half, cut = self.pad_half, self.cut / 2
+        x, y = pad.x, pad.y
+        self.put(canvas, layers.GATPOLY, pad.upper, x - half, y - half, x + half, y + half)
+        self.put(canvas, layers.CONT, pad.upper, x - cut, y - cut, x + cut, y + cut)
+        if not pad.via:
+            self.put(canvas, layers.METAL1, pad.upper, x - cut, y - cut - self.m1_cap, x + cut, y + cut + self.m1_cap)
+
+    def _landing(self, kind: str, via: str) -> tuple[float, float]:
+        """Half width and half height of a landing across or along a column."""
+        half = self.via / 2
+        side, cap = self.rules[f"{via}_c"], self.rules[f"{via}_c1"]
+        along = (round(half + side, 3), round(half + cap, 3))
+        return along if kind == "v" else along[::-1]
+
+    def _stack(self, canvas: Canvas, stack: Stack):
+        plan = {
+            "1": (layers.VIA1, layers.METAL1, "V1", layers.METAL2, "Vn"),
+            "2": (layers.VIA2, layers.METAL2, "Vn", layers.METAL3, "Vn"),
+            "3": (layers.VIA3, layers.METAL3, "Vn", layers.METAL4, "Vn"),
+        }
+        x, y, half = stack.x, stack.y, self.via / 2
+        for index, level in enumerate(stack.vias):
+            via, below, below_rule, above, above_rule = plan[level]
+            self.put(canvas, via, stack.upper, x - half, y - half, x + half, y + half)
+            lower_kind = stack.m1 if level == "1" else "a"
+            upper_kind = stack.m2 if level == "1" else "a"
+            for spec, kind, rule in ((below, lower_kind, below_rule), (above, upper_kind, above_rule)):
+                dx, dy = self._landing(kind, rule)
+                self.put(canvas, spec, stack.upper, x - dx, y - dy, x + dx, y + dy)
+
+            # Above the PMOS the landing grows down, away from the rail, to
+            # the least Metal1 area
+            if level == "1" and y == G:
+                dx, dy = self._landing("a", "V1")
+                self.put(canvas, layers.METAL1, stack.upper, x - dx, G - 0.185, x + dx, G + 0.13)
+
+    def _wire(self, canvas: Canvas, wire: Wire):
+        spec, half = {"M1": (layers.METAL1, 0.08), "M2": (layers.METAL2, 0.10),
+                      "M3": (layers.METAL3, 0.10), "M4": (layers.METAL4, 0.10)}[wire.layer]
+        ends = {"M1": 0.08, "M2": 0.10, "M3": 0.145, "M4": 0.145}[wire.layer]
+        for (x0, y0), (x1, y1) in zip(wire.points, wire.points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise LayoutError(f"{self.name}: wire bends between ({x0}, {y0}) and ({x1}, {y1})")
+            left, right = sorted((x0, x1))
+            low, high = sorted((y0, y1))
+            if y0 == y1:
+                self.put(canvas, spec, wire.upper, left - ends, low - half, right + ends, high + half)
+            else:
+                self.put(canvas, spec, wire.upper, left - half, low - half, right + half, high + half)
+
+    def _pin(self, canvas: Canvas, pin: Pin):
+        x0, y0, x1, y1 = pin.box
+        shape = self.put(canvas, layers.METAL1, pin.upper, x0, y0, x1, y1)
+        canvas.pin(pin.net, shape, pin.x, self.y(pin.y, pin.upper))
 
 
 class Child(Canvas):
@@ -189,726 +603,3 @@ class Child(Canvas):
         self.cell = self.layout.create_cell(name)
         self._layers = parent._layers
         parent.cell.insert(db.CellInstArray(self.cell.cell_index(), db.Trans()))
-
-
-# ----------------------------------------------------------------------------
-# The cell
-# ----------------------------------------------------------------------------
-
-class RdffCell:
-    def __init__(self, name: str = NAME, template: Template | None = None,
-                 rules: Rules | None = None):
-        self.name = name
-        self.template = template or load_template(height="double")
-        self.rules = rules or load_rules()
-        rules = self.rules
-        single = load_template()
-        self.rows = rows(Sizing(3, 3, 0.84, 0.55), single, rules)
-        self.end = round(rules["Cnt_a"] / 2 + rules["Cnt_c"], 3)
-        self.strap_half = round(rules["Cnt_a"] / 2 + rules["M1_c1"], 3)
-        self.pad_half = round(rules["Cnt_a"] / 2 + rules["Cnt_d"], 3)
-        self.landing = (round(rules["V1_a"] / 2 + rules["V1_c1"], 3),
-                        round(rules["V1_a"] / 2 + rules["V1_c"], 3))
-        self.pad_metal = (0.16, 0.145)
-        self.margin = max(rules["Act_b"] / 2,
-                          rules["pSD_c"] - self.template.bands["psd_pmos0"].overhang)
-        self.nets = self._net_uses()
-
-    def _net_uses(self) -> dict:
-        uses = {}
-        for island in LOWER + UPPER:
-            for row in (island.p, island.n):
-                for net in row:
-                    uses[net] = uses.get(net, 0) + 1
-        return uses
-
-    def shared_level(self, island: Island, index: int) -> float:
-        pad = island.pads[index] if index < len(island.pads) else ""
-        if pad == "pin":
-            return PIN_PAD
-        n_top = self.rows.n_bottom + island.n_um[index]
-        low_fits = n_top + self.rules["Cnt_e"] <= LOW_PAD - self.rules["Cnt_a"] / 2 + 1e-9
-        return LOW_PAD if pad != "high" and low_fits else HIGH_PAD
-
-    def contacted(self, net: str) -> bool:
-        return net in RAILS or self.nets[net] > 1
-
-    # ------------------------------------------------------------------------
-    # Placement
-    # ------------------------------------------------------------------------
-
-    def strip_kind(self, island: Island, index: int) -> str:
-        p, n = island.p[2 * index], island.n[2 * index]
-        if p == n and p not in RAILS and self.contacted(p):
-            return "cross"
-        if self.contacted(p) or self.contacted(n):
-            return "strap"
-        return "open"
-
-    def offsets(self, island: Island) -> tuple[list, list]:
-        """Strip and gate centres from the first strip's centre."""
-        strips, gates, x = [0.0], [], 0.0
-        widths = {"cross": CROSS_GAP, "open": PLAIN_GAP + OPEN_EXTRA / 2}
-        for gate in range(island.gates):
-            left = widths.get(self.strip_kind(island, gate), PLAIN_GAP)
-            right = widths.get(self.strip_kind(island, gate + 1), PLAIN_GAP)
-            gates.append(round(x + left, 3))
-            x = round(x + left + right, 3)
-            strips.append(x)
-        return strips, gates
-
-    def pin_windows(self, island: Island) -> list[tuple[int, float, float, float]]:
-        """Pin gates or strips with the reach of their landing to either side.
-
-        A pin on the first or last gate of an island may take its landing
-        out over the rail strip beside it, which keeps out of the channel.
-        """
-        strips, gates = self.offsets(island)
-        found = []
-        for index, pad in enumerate(island.pads):
-            if pad != "pin" or island is QN_STAGE:
-                continue
-            left = PIN_REACH if index == 0 and self.strip_kind(island, 0) != "cross" else PAD_TOLERANCE
-            right = (PIN_REACH if index == island.gates - 1
-                     and self.strip_kind(island, island.gates) != "cross" else PAD_TOLERANCE)
-            found.append((index, gates[index], left, right))
-        if island is QN_STAGE:
-            found.append((-1, strips[-1], STRAP_TOLERANCE, STRAP_TOLERANCE))
-        return found
-
-    def place_row(self, islands, upper: bool) -> tuple[list, float]:
-        rules, pitch = self.rules, self.template.track_x
-        placed, left = [], self.margin
-        for island in islands:
-            strips, gates = self.offsets(island)
-            windows = self.pin_windows(island)
-            start = left
-            while True:
-                first = round(start + self.end, 3)
-                tracks = {}
-                for index, x, reach_left, reach_right in windows:
-                    centre = first + x
-                    options = [t for t in self._tracks(centre - reach_left, centre + reach_right)
-                               if t - self.landing[0] >= rules["M1_b"] / 2 - 1e-9]
-                    if options:
-                        tracks[index] = min(options, key=lambda t: abs(t - centre))
-                if len(tracks) == len(windows):
-                    break
-                start = round(start + 0.005, 3)
-                if start > left + pitch + 1e-9:
-                    raise LayoutError(f"{self.name}: no place for the pins of {island.p}")
-            strip_x = [round(first + x, 3) for x in strips]
-            gate_x = [round(first + x, 3) for x in gates]
-            right = round(strip_x[-1] + self.end, 3)
-            placed.append(Placed(island, upper, strip_x, gate_x, start, right, tracks))
-            left = round(right + max(rules["Act_b"], ISLAND_GAP), 3)
-        return placed, round(right + self.margin, 3)
-
-    def place(self):
-        lower, lower_end = self.place_row(LOWER, False)
-        upper, upper_end = self.place_row(UPPER, True)
-        site = self.template.site_width
-        sites = int(max(lower_end, upper_end) // site) + 1
-        if round(max(lower_end, upper_end) / site, 6) == int(max(lower_end, upper_end) / site):
-            sites -= 1
-        return lower + upper, round(sites * site, 3)
-
-    # ------------------------------------------------------------------------
-    # Terminals for the router
-    # ------------------------------------------------------------------------
-
-    def terminals(self, placed: list) -> dict[str, list[Terminal]]:
-        found = {}
-        rows_ = self.rows
-        for item in placed:
-            island = item.island
-            for index, x in enumerate(item.strips):
-                kind = self.strip_kind(island, index)
-                p, n = island.p[2 * index], island.n[2 * index]
-                if kind == "cross":
-                    levels = tuple(l for l in M2_LEVELS if l <= P_VIA)
-                    found.setdefault(p, []).append(Terminal(p, item.upper, x, levels, "cross", (id(item), index)))
-                    continue
-                if kind != "strap":
-                    continue
-                if p not in RAILS and self.contacted(p):
-                    found.setdefault(p, []).append(Terminal(p, item.upper, x, (P_VIA,), "p", (id(item), index)))
-                if n not in RAILS and self.contacted(n):
-                    found.setdefault(n, []).append(Terminal(n, item.upper, x, (N_VIA,), "n", (id(item), index)))
-            for index, x in enumerate(item.gates):
-                p, n = island.p[2 * index + 1], island.n[2 * index + 1]
-                pad = island.pads[index] if index < len(island.pads) else ""
-                if p != n:
-                    found.setdefault(p, []).append(Terminal(p, item.upper, x, (HIGH_PAD,), "gate", (id(item), index, "p")))
-                    found.setdefault(n, []).append(Terminal(n, item.upper, x, (LOW_PAD,), "gate", (id(item), index, "n")))
-                    continue
-                if pad == "pin" and p not in ROUTED_PINS:
-                    continue
-                if pad == "pin":
-                    levels = (LOW_PAD,)
-                elif self.shared_level(island, index) == LOW_PAD:
-                    levels = (LOW_PAD, HIGH_PAD)
-                else:
-                    levels = (HIGH_PAD,)
-                if p == "Q":
-                    continue
-                found.setdefault(p, []).append(Terminal(p, item.upper, x, levels, "gate", (id(item), index, "s")))
-        return {net: terms for net, terms in found.items() if len(terms) > 1}
-
-    # ------------------------------------------------------------------------
-    # Metal2 routing
-    # ------------------------------------------------------------------------
-
-    def absolute(self, level: float, upper: bool) -> float:
-        return round(self.template.height - level, 3) if upper else level
-
-    def route(self, nets: dict, width: float, blocked: list, metal: list) -> dict[str, Route]:
-        height = self.template.height
-        channels = ((self.rows.n_top, self.rows.p_bottom),
-                    (height - self.rows.p_bottom, height - self.rows.n_top))
-        wanted = {net: [[(term.x, self.absolute(level, term.upper)) for level in term.levels]
-                        for term in nets[net]] for net in nets}
-        points = [point for terminals in wanted.values() for options in terminals for point in options]
-        router = MazeRouter(width, height, blocked, metal, self.landing,
-                            tuple(y for y, _ in self.template.rails), channels, points)
-        order = sorted(nets, key=lambda net: (-len({t.upper for t in nets[net]}), -len(nets[net]), net))
-        routes = router.negotiate(wanted, order)
-        if routes is None:
-            raise LayoutError(f"{self.name}: no routing found in {NEGOTIATION_ROUNDS} rounds")
-        return routes
-
-    # ------------------------------------------------------------------------
-    # Drawing
-    # ------------------------------------------------------------------------
-
-    def draw(self) -> Canvas:
-        placed, width = self.place()
-        canvas = Canvas(self.name, width, self.template, self.rules)
-        canvas.frame()
-        height, metal = self.template.height, []
-        for y, net in self.template.rails:
-            half = self.template.rail_width / 2
-            metal.append((net, (0.0, y - half, width, y + half)))
-
-        for item in placed:
-            target = Child(canvas, item.island.cell) if item.island.cell else canvas
-            self._island(Pen(target, height, item.upper, metal), item)
-        self._q_loop(Pen(canvas, height, True, metal), placed)
-        pins, blocked = self._pins(placed)
-        top = Pen(canvas, height, False, metal)
-        for net, shape, x, y in pins:
-            top.box(layers.METAL1, shape.x0, shape.y0, shape.x1, shape.y1, net)
-            canvas.pin(net, shape, x, y)
-
-        nets = self.terminals(placed)
-        routes = self.route(nets, width, blocked, metal)
-        self._wires(canvas, routes, metal)
-        return canvas
-
-    def _island(self, pen: Pen, item: Placed):
-        island, rows_, rules = item.island, self.rows, self.rules
-        last = island.gates
-        edge = rules["Cnt_c"]
-
-        # Diffusion, one box per gate so that widths may step at a strip
-        reach = rules["Gat_a"] / 2 + rules["Act_c"]
-        for gate in range(last):
-            x = item.gates[gate]
-            left = item.strips[gate] - self.end if gate == 0 else min(item.strips[gate], x - reach)
-            right = (item.strips[gate + 1] + self.end if gate == last - 1
-                     else max(item.strips[gate + 1], x + reach))
-            pen.box(layers.ACTIV, left, rows_.p_bottom, right, rows_.p_bottom + island.p_um[gate])
-            pen.box(layers.ACTIV, left, rows_.n_bottom, right, rows_.n_bottom + island.n_um[gate])
-
-        # Strips
-        for index, x in enumerate(item.strips):
-            near = [gate for gate in (index - 1, index) if 0 <= gate < last]
-            p_top = round(rows_.p_bottom + min(island.p_um[g] for g in near), 3)
-            n_top = round(rows_.n_bottom + min(island.n_um[g] for g in near), 3)
-            p_net, n_net = island.p[2 * index], island.n[2 * index]
-            p_cuts = self._column(pen, x, rows_.p_bottom + edge, p_top - edge) if self.contacted(p_net) else []
-            n_cuts = self._column(pen, x, rows_.n_bottom + edge, n_top - edge) if self.contacted(n_net) else []
-            half = self.strap_half
-            if self.strip_kind(island, index) == "cross":
-                pen.box(layers.METAL1, x - half, n_cuts[0][0], x + half, p_cuts[-1][1], p_net)
-                continue
-            if p_cuts:
-                low, high = self._strap_span(p_cuts)
-                top = self.template.rails[1][0] if p_net in RAILS else high
-                pen.box(layers.METAL1, x - half, low, x + half, top, p_net)
-            if n_cuts:
-                low, high = self._strap_span(n_cuts)
-                bottom = self.template.rails[0][0] if n_net in RAILS else low
-                pen.box(layers.METAL1, x - half, bottom, x + half, high, n_net)
-
-        # Gates and their contacts in the channel
-        for index, x in enumerate(item.gates):
-            p_net, n_net = island.p[2 * index + 1], island.n[2 * index + 1]
-            p_top = round(rows_.p_bottom + island.p_um[index], 3)
-            gate_left, gate_right = x - rules["Gat_a"] / 2, x + rules["Gat_a"] / 2
-            top = p_top + rules["Gat_c"]
-            bottom = rows_.n_bottom - rules["Gat_c"]
-            if p_net != n_net:
-                pen.box(layers.GATPOLY, gate_left, HIGH_PAD - self.pad_half, gate_right, top)
-                pen.box(layers.GATPOLY, gate_left, bottom, gate_right, LOW_PAD + self.pad_half)
-                self._pad(pen, x, HIGH_PAD, p_net)
-                self._pad(pen, x, LOW_PAD, n_net)
-                continue
-            pen.box(layers.GATPOLY, gate_left, bottom, gate_right, top)
-            level = self.shared_level(island, index)
-            self._pad(pen, x, level, p_net)
-            metal_x, metal_y = self.pad_metal
-            if level == PIN_PAD and p_net in ROUTED_PINS:
-                pen.box(layers.METAL1, x - metal_x, LOW_PAD - metal_y, x + metal_x, PIN_PAD + metal_y, p_net)
-            elif level == LOW_PAD:
-                pen.box(layers.METAL1, x - metal_x, LOW_PAD - metal_y, x + metal_x, HIGH_PAD + metal_y, p_net)
-
-    def _strap_span(self, cuts: list) -> tuple[float, float]:
-        """A strap over one contact grows to the least Metal1 area."""
-        low, high = cuts[0][0], cuts[-1][1]
-        least = snap_up(self.rules["M1_d"] / (2 * self.strap_half))
-        if high - low < least:
-            centre = (low + high) / 2
-            low, high = snap_down(centre - least / 2), snap_up(centre + least / 2)
-        return round(low, 3), round(high, 3)
-
-    def _column(self, pen: Pen, x: float, low: float, high: float) -> list[tuple[float, float]]:
-        size = self.rules["Cnt_a"]
-        left = snap_down(x - size / 2)
-        cuts = []
-        for start in fit(round(low, 3), round(high, 3), size, self.rules["Cnt_b"], self.name):
-            pen.box(layers.CONT, left, start, left + size, start + size)
-            cuts.append((start, round(start + size, 3)))
-        return cuts
-
-    def _pad(self, pen: Pen, x: float, y: float, net: str):
-        half, cut = self.pad_half, self.rules["Cnt_a"] / 2
-        metal_x, metal_y = self.pad_metal
-        pen.box(layers.GATPOLY, x - half, y - half, x + half, y + half)
-        pen.box(layers.CONT, x - cut, y - cut, x + cut, y + cut)
-        pen.box(layers.METAL1, x - metal_x, y - metal_y, x + metal_x, y + metal_y, net)
-
-    def _q_loop(self, pen: Pen, placed: list):
-        """Q strip to the Q_N inverter's gate, along the pin track."""
-        source = next(item for item in placed if item.island is Q_STAGE)
-        target = next(item for item in placed if item.island is QN_STAGE)
-        half = self.landing[1]
-        pen.box(layers.METAL1, source.strips[-1] - self.strap_half, PIN_PAD - half,
-                target.gates[0] + self.pad_metal[0], PIN_PAD + half, "Q")
-
-    def _wires(self, canvas: Canvas, routes: dict, metal: list):
-        size = self.rules["V1_a"]
-        for net, route in routes.items():
-            for spec, boxes in ((layers.METAL1, route.metal1), (layers.METAL2, route.metal2)):
-                for x0, y0, x1, y1 in boxes:
-                    canvas.box(spec, round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))
-            kept = []
-            for x, y in route.vias:
-                if any(abs(x - other[0]) < 2 * self.landing[0] and abs(y - other[1]) < 2 * M2_HALF
-                       for other in kept):
-                    continue
-                kept.append((x, y))
-                left, low = round(x - size / 2, 3), round(y - size / 2, 3)
-                canvas.box(layers.VIA1, left, low, round(left + size, 3), round(low + size, 3))
-
-            # Gaps inside one net are filled, since the deck spaces them like any other
-            own = [box for owner, box in metal if owner == net]
-            for spec, boxes, space in ((layers.METAL1, route.metal1 + own, self.rules["M1_b"]),
-                                       (layers.METAL2, route.metal2, M2_SPACE)):
-                drawn = db.Region([db.Box(*(int(round(v * 1000)) for v in box)) for box in boxes])
-                filled = drawn.dup()
-                for _ in range(3):
-                    gaps = filled.space_check(int(round(space * 1000)))
-                    if gaps.is_empty():
-                        break
-                    for pair in gaps.each():
-                        box = pair.bbox()
-                        filled.insert(db.Box(GRID_NM * (box.left // GRID_NM), GRID_NM * (box.bottom // GRID_NM),
-                                             -GRID_NM * (-box.right // GRID_NM), -GRID_NM * (-box.top // GRID_NM)))
-                    filled.merge()
-                    small = int(round(2 * space * 1000))
-                    filled.insert(db.Region([hole for hole in filled.holes().each()
-                                             if hole.bbox().width() < small and hole.bbox().height() < small]))
-                    filled.merge()
-                canvas.cell.shapes(canvas.layer(spec)).insert(filled - drawn)
-
-    # ------------------------------------------------------------------------
-    # Pins
-    # ------------------------------------------------------------------------
-
-    def _track(self, x: float) -> float:
-        pitch = self.template.track_x
-        return round(round(x / pitch) * pitch, 3)
-
-    def _pins(self, placed: list) -> tuple[list, list]:
-        """Pin shapes, labels and the Via1 landings kept clear of Metal2."""
-        pins, blocked = [], []
-        half_x, half_y = self.landing
-        metal_x, metal_y = self.pad_metal
-        for item in placed:
-            island = item.island
-            y = self.absolute(PIN_PAD, item.upper)
-            for index, pad in enumerate(island.pads):
-                if pad != "pin" or island is QN_STAGE:
-                    continue
-                x, track = item.gates[index], item.tracks[index]
-                shape = Box(round(min(x - metal_x, track - half_x), 3), round(y - half_y, 3),
-                            round(max(x + metal_x, track + half_x), 3), round(y + half_y, 3))
-                pins.append((island.p[2 * index + 1], shape, track, y))
-            if island is QN_STAGE:
-                track = item.tracks[-1]
-                shape = Box(round(track - half_x, 3), round(y - half_y, 3),
-                            round(track + half_x, 3), round(y + half_y, 3))
-                pins.append(("Q_N", shape, track, y))
-                source = next(other for other in placed if other.island is Q_STAGE)
-                wire = Box(round(source.strips[-1] - self.strap_half, 3), round(y - half_y, 3),
-                           round(item.gates[0] + metal_x, 3), round(y + half_y, 3))
-                tracks = self._tracks(wire.x0 + half_x, wire.x1 - half_x)
-                pins.append(("Q", wire, tracks[len(tracks) // 2], y))
-        for net, shape, x, y in pins:
-            blocked.append((x - half_x, y - half_y, x + half_x, y + half_y))
-        return pins, blocked
-
-    def _tracks(self, low: float, high: float) -> list[float]:
-        pitch = self.template.track_x
-        first = int(low // pitch)
-        return [round(index * pitch, 3) for index in range(first, int(high // pitch) + 2)
-                if low - 1e-9 <= index * pitch <= high + 1e-9]
-
-
-# ----------------------------------------------------------------------------
-# Two-layer maze router
-# ----------------------------------------------------------------------------
-
-class MazeRouter:
-    """Grid search on Metal1 and Metal2, one net at a time.
-
-    A node is free for a net when it lies at least the layer's space plus
-    half a wire from every other net's shape, measured square, so that
-    wires drawn along free nodes keep their space in any direction.
-    Terminals are points on the net's own Metal1.
-    """
-
-    def __init__(self, width: float, height: float, blocked: list, metal: list,
-                 landing: tuple, rails: tuple, channels: tuple, points: list = ()):
-        self.width, self.height = width, height
-        self.xs = numpy.array(sorted({round(index * GRID, 3) for index in range(int(width / GRID) + 1)}
-                                     | {round(x, 3) for x, _ in points}))
-        self.ys = numpy.array(sorted({round(index * GRID, 3) for index in range(int(height / GRID) + 1)}
-                                     | {round(y, 3) for _, y in points}))
-        self.index_x = {round(float(x), 3): index for index, x in enumerate(self.xs)}
-        self.index_y = {round(float(y), 3): index for index, y in enumerate(self.ys)}
-        self.blocked = blocked
-        self.metal = metal
-        self.landing = landing
-        self.columns, self.rows = len(self.xs), len(self.ys)
-        self.along = numpy.ones(self.rows, dtype=bool)
-        for rail in rails:
-            self.along[numpy.abs(self.ys - rail) <= RAIL_KEEP + 1e-9] = False
-        self.channels = channels
-        self.clear({})
-
-    def clear(self, wanted: dict):
-        self.routes: dict[str, Route] = {}
-        self.wanted = wanted
-        self.footprints: dict[str, tuple] = {}
-        self.usage = [numpy.zeros((self.columns, self.rows), dtype=numpy.int32) for _ in (0, 1)]
-        self.via_usage = [numpy.zeros((self.columns, self.rows), dtype=numpy.int32) for _ in (0, 1)]
-        self.history = [numpy.zeros((self.columns, self.rows), dtype=numpy.float64) for _ in (0, 1)]
-        self.pressure = 1.0
-
-    def _span(self, values, low: float, high: float, inclusive: bool = False) -> slice:
-        if inclusive:
-            return slice(int(numpy.searchsorted(values, low - 1e-9, "left")),
-                         int(numpy.searchsorted(values, high + 1e-9, "right")))
-        return slice(int(numpy.searchsorted(values, low + 1e-6, "right")),
-                     int(numpy.searchsorted(values, high - 1e-6, "left")))
-
-    def _raster(self, boxes: list, reach: float):
-        mask = numpy.zeros((self.columns, self.rows), dtype=bool)
-        for x0, y0, x1, y1 in boxes:
-            if reach:
-                mask[self._span(self.xs, x0 - reach, x1 + reach), self._span(self.ys, y0 - reach, y1 + reach)] = True
-            else:
-                mask[self._span(self.xs, x0, x1, True), self._span(self.ys, y0, y1, True)] = True
-        return mask
-
-    def _lift(self, net: str):
-        if net in self.footprints:
-            for layer in (0, 1):
-                self.usage[layer] -= self.footprints[net][layer]
-                self.via_usage[layer] -= self.footprints[net][2 + layer]
-            del self.footprints[net]
-            del self.routes[net]
-
-    def _place(self, net: str, route: Route):
-        prints = (self._raster(route.metal1, M1_SPACE + M2_HALF).astype(numpy.int32),
-                  self._raster(route.metal2, M2_SPACE + M2_HALF).astype(numpy.int32),
-                  self._raster(route.metal1, M1_SPACE + self.landing[0]).astype(numpy.int32),
-                  self._raster(route.metal2, M2_SPACE + self.landing[0]).astype(numpy.int32))
-        for layer in (0, 1):
-            self.usage[layer] += prints[layer]
-            self.via_usage[layer] += prints[2 + layer]
-        self.footprints[net] = prints
-        self.routes[net] = route
-
-    def negotiate(self, wanted: dict, order: list) -> dict | None:
-        """Route every net again and again, pricing shared places higher
-        each round, until no two nets come too close."""
-        self.clear(wanted)
-        pending = list(order)
-        shuffle = random.Random(ROUTE_SEED)
-        for round_ in range(NEGOTIATION_ROUNDS):
-            if round_ and round_ % FULL_ROUND == 0:
-                pending = list(order)
-                shuffle.shuffle(pending)
-            for net in pending:
-                self._lift(net)
-                if not self.connect(net, wanted[net]):
-                    return None
-            pending = []
-            for net in order:
-                for layer, space in ((0, M1_SPACE), (1, M2_SPACE)):
-                    theirs = [box for other in order if other != net
-                              for box in self._shapes(other, layer)]
-                    crowded = [box for box in self._shapes(net, layer, fixed=False)
-                               if not self._clear(box, theirs, space)]
-                    if crowded:
-                        if net not in pending:
-                            pending.append(net)
-                        self.history[layer][self._raster(crowded, 0.0)] += HISTORY_STEP
-            if not pending and self._separate():
-                return self.routes
-            if not pending:
-                return None
-            self.pressure *= PRESSURE_GROWTH
-        return None
-
-    def _shapes(self, net: str, layer: int, fixed: bool = True) -> list:
-        route = self.routes[net]
-        if layer == 1:
-            return route.metal2
-        own = [box for owner, box in self.metal if owner == net] if fixed else []
-        return route.metal1 + own
-
-    def _separate(self) -> bool:
-        nets = list(self.routes)
-        for first_index, first in enumerate(nets):
-            for second in nets[first_index + 1:]:
-                for layer, space in (("metal1", M1_SPACE), ("metal2", M2_SPACE)):
-                    theirs = getattr(self.routes[second], layer)
-                    if layer == "metal1":
-                        theirs = theirs + [box for owner, box in self.metal if owner == second]
-                    for box in getattr(self.routes[first], layer):
-                        if not self._clear(box, theirs, space):
-                            return False
-        return True
-
-    # ------------------------------------------------------------------------
-    # Obstacles and costs
-    # ------------------------------------------------------------------------
-
-    def _others(self, net: str, layer: int) -> list:
-        if layer == 0:
-            return [box for owner, box in self.metal if owner != net]
-        found = list(self.blocked)
-        for other, terminals in self.wanted.items():
-            if other != net:
-                for points in terminals:
-                    if len(points) == 1:
-                        found.append(self._landing_box(*points[0], 1))
-        return found
-
-    def _mask(self, boxes: list, reach_x: float, reach_y: float, edge: float):
-        free = numpy.ones((self.columns, self.rows), dtype=bool)
-        free[(self.xs < edge - 1e-9) | (self.xs > self.width - edge + 1e-9), :] = False
-        for x0, y0, x1, y1 in boxes:
-            free[self._span(self.xs, x0 - reach_x, x1 + reach_x),
-                 self._span(self.ys, y0 - reach_y, y1 + reach_y)] = False
-        return free
-
-    def _landing_box(self, x: float, y: float, layer: int) -> tuple:
-        half_x, half_y = self.landing[0], (self.landing[1] if layer == 0 else M2_HALF)
-        return (round(x - half_x, 3), round(y - half_y, 3), round(x + half_x, 3), round(y + half_y, 3))
-
-    @staticmethod
-    def _clear(box: tuple, others: list, space: float) -> bool:
-        for other in others:
-            dx = max(0.0, other[0] - box[2], box[0] - other[2])
-            dy = max(0.0, other[1] - box[3], box[1] - other[3])
-            if max(dx, dy) < space - 1e-6:
-                return False
-        return True
-
-    def _costs(self, net: str):
-        extra = numpy.zeros((self.columns, self.rows), dtype=numpy.int32)
-        for low, high in self.channels:
-            extra[:, self._span(self.ys, low, high, True)] += CHANNEL_COST
-        reach = M2_SPACE + M2_HALF + self.landing[0]
-        for other, terminals in self.wanted.items():
-            if other == net:
-                continue
-            for points in terminals:
-                if len(points) == 1:
-                    continue
-                for x, y in points:
-                    extra[self._span(self.xs, x - reach, x + reach, True),
-                          self._span(self.ys, y - reach, y + reach, True)] += CROSSING_COST
-        return extra
-
-    # ------------------------------------------------------------------------
-    # Search
-    # ------------------------------------------------------------------------
-
-    def _node(self, x: float, y: float) -> tuple:
-        return (self.index_x[round(x, 3)], self.index_y[round(y, 3)])
-
-    def _at(self, node: tuple) -> tuple:
-        return round(float(self.xs[node[0]]), 3), round(float(self.ys[node[1]]), 3)
-
-    def _stub(self, x: float, y: float, node: tuple) -> tuple:
-        nx, ny = self._at(node)
-        return (round(min(x, nx) - M2_HALF, 3), round(min(y, ny) - M2_HALF, 3),
-                round(max(x, nx) + M2_HALF, 3), round(max(y, ny) + M2_HALF, 3))
-
-    def connect(self, net: str, terminals: list[list[tuple]]) -> bool:
-        others = {layer: self._others(net, layer) for layer in (0, 1)}
-        free = {0: self._mask(others[0], M1_SPACE + M2_HALF, M1_SPACE + M2_HALF, M1_EDGE + M2_HALF),
-                1: self._mask(others[1], M2_SPACE + M2_HALF, M2_SPACE + M2_HALF,
-                              M2_SPACE / 2 + M2_HALF)}
-        via_ok = (self._mask(others[0], M1_SPACE + self.landing[0], M1_SPACE + self.landing[1],
-                             M1_EDGE + self.landing[0])
-                  & self._mask(others[1], M2_SPACE + self.landing[0], M2_SPACE + M2_HALF,
-                               M2_SPACE / 2 + self.landing[0]))
-        extra = self._costs(net)
-        route = Route(net)
-
-        def entries(points) -> dict:
-            found = {}
-            for x, y in points:
-                node = self._node(x, y)
-                if free[0][node]:
-                    found[(0, node)] = ("metal1", (x, y))
-                if (free[1][node] and self._clear(self._landing_box(x, y, 1), others[1], M2_SPACE)
-                        and self._clear(self._landing_box(x, y, 0), others[0], M1_SPACE)):
-                    found.setdefault((1, node), ("via", (x, y)))
-            return found
-
-        first = entries(terminals[0])
-        if not first:
-            return False
-        state = min(first, key=lambda key: key[0])
-        self._attach(route, state, *first[state])
-        tree = {state}
-
-        steps = ((1, 0), (-1, 0), (0, 1), (0, -1))
-        for points in terminals[1:]:
-            targets = entries(points)
-            if not targets:
-                return False
-            hit = next((key for key in targets if key in tree), None)
-            if hit is not None:
-                self._attach(route, hit, *targets[hit])
-                continue
-            goals = [self._at(key[1]) for key in targets]
-
-            def guess(node) -> float:
-                x, y = float(self.xs[node[0]]), float(self.ys[node[1]])
-                return min(abs(x - gx) + abs(y - gy) for gx, gy in goals) / GRID
-
-            queue, best, parent = [], {}, {}
-            for key in tree:
-                heapq.heappush(queue, (guess(key[1]), 0, key, -1))
-                best[(key, -1)] = 0
-            reached = None
-            while queue:
-                _, cost, key, direction = heapq.heappop(queue)
-                if best.get((key, direction), 1e18) < cost:
-                    continue
-                if key in targets:
-                    reached = (key, direction)
-                    break
-                layer, node = key
-                moves = []
-                for index, (dx, dy) in enumerate(steps):
-                    nxt = (node[0] + dx, node[1] + dy)
-                    if not (0 <= nxt[0] < self.columns and 0 <= nxt[1] < self.rows):
-                        continue
-                    if not free[layer][nxt]:
-                        continue
-                    if layer == 1 and dy == 0 and not self.along[node[1]]:
-                        continue
-                    length = abs(float(self.xs[nxt[0]] - self.xs[node[0]])
-                                 + float(self.ys[nxt[1]] - self.ys[node[1]])) / GRID
-                    step = length * (M1_COST if layer == 0 else 1 + int(extra[nxt]))
-                    step += self.pressure * self.usage[layer][nxt] + self.history[layer][nxt]
-                    step += TURN_COST if direction not in (-1, index, 4) else 0
-                    moves.append(((layer, nxt), index, step))
-                if via_ok[node]:
-                    crowd = sum(self.pressure * self.via_usage[side][node] + self.history[side][node]
-                                for side in (0, 1))
-                    moves.append(((1 - layer, node), 4, VIA_COST + crowd))
-                for nxt, index, step in moves:
-                    if cost + step < best.get((nxt, index), 1e18):
-                        best[(nxt, index)] = cost + step
-                        parent[(nxt, index)] = (key, direction)
-                        heapq.heappush(queue, (cost + step + guess(nxt[1]), cost + step, nxt, index))
-            if reached is None:
-                return False
-            path = [reached[0]]
-            cursor = reached
-            while cursor in parent:
-                cursor = parent[cursor]
-                path.append(cursor[0])
-            tree.update(path)
-            self._path(route, path)
-            self._attach(route, reached[0], *targets[reached[0]])
-        self._place(net, route)
-        return True
-
-    # ------------------------------------------------------------------------
-    # Shapes of a route
-    # ------------------------------------------------------------------------
-
-    def _attach(self, route: Route, state: tuple, kind: str, point: tuple):
-        layer, node = state
-        x, y = point
-        stub = self._stub(x, y, node)
-        if kind == "metal1" and layer == 0:
-            route.metal1.append(stub)
-            return
-        route.metal2.append(stub)
-        route.metal2.append(self._landing_box(x, y, 1))
-        route.metal1.append(self._landing_box(x, y, 0))
-        route.vias.append((x, y))
-
-    def _path(self, route: Route, path: list):
-        run = [path[0]]
-        for key in path[1:]:
-            if key[0] != run[-1][0]:
-                self._run(route, run)
-                x, y = self._at(key[1])
-                route.vias.append((x, y))
-                route.metal1.append(self._landing_box(x, y, 0))
-                route.metal2.append(self._landing_box(x, y, 1))
-                run = [key]
-                continue
-            run.append(key)
-        self._run(route, run)
-
-    def _run(self, route: Route, run: list):
-        target = route.metal1 if run[0][0] == 0 else route.metal2
-        nodes = [key[1] for key in run]
-        start = nodes[0]
-        for index in range(1, len(nodes)):
-            last = index == len(nodes) - 1
-            turning = not last and ((nodes[index + 1][0] - nodes[index][0],
-                                     nodes[index + 1][1] - nodes[index][1])
-                                    != (nodes[index][0] - nodes[index - 1][0],
-                                        nodes[index][1] - nodes[index - 1][1]))
-            if turning or last:
-                x0, x1 = sorted((self._at(start)[0], self._at(nodes[index])[0]))
-                y0, y1 = sorted((self._at(start)[1], self._at(nodes[index])[1]))
-                target.append((round(x0 - M2_HALF, 3), round(y0 - M2_HALF, 3),
-                               round(x1 + M2_HALF, 3), round(y1 + M2_HALF, 3)))
-                start = nodes[index]

@@ -2,13 +2,20 @@
 # separation.py            Least distance between redundant input stages
 # ----------------------------------------------------------------------------
 
+import math
+import tomllib
+from pathlib import Path
+
 import klayout.db as db
 
 from imsep.layout import layers
 from imsep.layout.canvas import LayoutError
+from imsep.paths import ROOT
+from imsep.strike.charge import SpecError
 
 NAME  = "imsep_rdff_1"
 RAILS = ("VDD", "VSS")
+SPEC  = ROOT / "spec" / "hardening.toml"
 
 
 def separation(layout: db.Layout, top: str = NAME, members=(f"{NAME}_d", f"{NAME}_cws")) -> float:
@@ -19,18 +26,22 @@ def separation(layout: db.Layout, top: str = NAME, members=(f"{NAME}_d", f"{NAME
     holds a VDD or VSS label; polarity is taken from pSD over the piece.
     """
     cell = layout.cell(top)
+    if cell is None:
+        raise LayoutError(f"layout holds no cell {top}")
 
     def region(spec, within=None) -> db.Region:
         index = layout.find_layer(*spec)
         if index is None:
             return db.Region()
-        source = within or cell
-        result = db.Region()
         if within is None:
             return db.Region(cell.begin_shapes_rec(index))
+        result = db.Region()
         for instance in cell.each_inst():
-            if instance.cell.name == within:
-                result += db.Region(instance.cell.begin_shapes_rec(index)).transformed(instance.trans)
+            if instance.cell.name != within:
+                continue
+            if instance.is_regular_array():
+                raise LayoutError(f"{top} places {within} as an array")
+            result += db.Region(instance.cell.begin_shapes_rec(index)).transformed(instance.cplx_trans)
         return result
 
     names = {instance.cell.name for instance in cell.each_inst()}
@@ -69,10 +80,50 @@ def separation(layout: db.Layout, top: str = NAME, members=(f"{NAME}_d", f"{NAME
         second = pieces.get((members[1], polarity), db.Region())
         if first.is_empty() or second.is_empty():
             continue
+
+        # Overlapping pieces have no facing edges, so the check reports nothing
+        if not (first & second).is_empty():
+            least = 0.0
+            continue
         pairs = first.separation_check(second, int(round(1000 / layout.dbu)), False, db.Metrics.Euclidian)
         for pair in pairs.each():
-            distance = pair.distance() * layout.dbu
+            distance = apart(pair.to_dtype(layout.dbu))
             least = distance if least is None else min(least, distance)
     if least is None:
         raise LayoutError(f"{' and '.join(members)} share no polarity of source or drain off the rails")
-    return round(least, 3)
+    return least
+
+
+# EdgePair.distance() rounds to whole database units, which turns 2.4996 um
+# into 2.500 and passes it; measure the two edges in um instead.
+def apart(pair: db.DEdgePair) -> float:
+    first, second = pair.first, pair.second
+    if first.intersects(second):
+        return 0.0
+    return min(first.euclidian_distance(second.p1), first.euclidian_distance(second.p2),
+               second.euclidian_distance(first.p1), second.euclidian_distance(first.p2))
+
+
+# ----------------------------------------------------------------------------
+# Limit from the hardening spec
+# ----------------------------------------------------------------------------
+
+def minimum_um(path: Path | None = None) -> float:
+    path = path or SPEC
+    if not path.is_file():
+        raise SpecError(f"hardening spec {path} is missing")
+    try:
+        value = tomllib.loads(path.read_text())["separation"]["minimum_um"]
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"hardening spec {path} can't be read: {error}") from error
+    except (KeyError, TypeError) as error:
+        raise SpecError(f"hardening spec {path} has no [separation] minimum_um") from error
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value) or value <= 0):
+        raise SpecError(f"[separation] minimum_um {value!r} in {path} is not a positive length")
+    return float(value)
+
+
+def separated(layout: db.Layout, top: str = NAME, members=(f"{NAME}_d", f"{NAME}_cws"),
+              limit: float | None = None) -> bool:
+    return separation(layout, top, members) >= (minimum_um() if limit is None else limit)

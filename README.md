@@ -24,6 +24,8 @@ Two commands do all the set-up on a fresh machine. The first builds the library 
 
 `scripts/setup.sh` installs the Debian packages it needs (`make`, `patch`, `coreutils`) when they are missing and makes a venv in `.venv` with `pip install -e .[test]`. CI runs `.ci/run`, which calls the second command and prints the time of each stage and the open items.
 
+The layout tests read the cells from build/gds and fail when a file is missing or older than its sources, so `make pytest` draws every cell before it runs them.
+
 The build steps are given in the following table. The committed views are copies of the build, which `signoff`'s `rebuilt` check compares, and `make views` copies them over after a change that moves them.
 
 | Target         | Tool                                    | Output                          | Committed view |
