@@ -5,7 +5,9 @@ Every case that a review of the plan found, and every case found since by a
 probe or a run, is kept in one table below. Rows R1 to R10 are the findings of
 the plan's first review, S1 and S2 those of its second review, and T1 to T5
 those of the review of the changes after the first cells (the plan's *Design
-review*, Sections 1 to 3). Rows H1 and on were found later in the project.
+review*, Sections 1 to 3). Rows H1 and on were found later in the project,
+and rows U2 to U6 are findings of the *Design review*, Section 4, on the
+redraw of ``imsep_rdff_1``.
 
 Severity is set by what the case would break. A case is high where it lets a
 hardened cell or the block pass while a strike can still upset it, or where a
@@ -270,11 +272,91 @@ The cases are listed in the following table.
        maze search on Metal1 and Metal2 that converged only with 1.2 um
        between islands, and six nets cross the VDD rail on Metal2.
      - medium
-     - None yet. The cell passes every layout check and its function, and
-       the D input sees the kit's load (2.08 against 2.06 fF at tt). A
-       denser floorplan with more of the wiring on Metal1 is the next step.
-     - Open as ``plan:cell:imsep_rdff_1_area``. The figures are stretch
-       rows of ``rdff_function``.
+     - Redrawn from fixed lists at 19 sites (68.95 um2, 1.31 times the
+       kit's cell). A simulation of the extracted cell found the time in
+       the heavily loaded clkn net, the stacked slave input and the slave
+       gate, which also drove Q_N (the notes of ``imsep_rdff_1``,
+       Section 7). The CLK inverter, the clkpu inverter, the slave gate and
+       the Q inverter were widened, the keeper narrowed, and Q_N now hangs
+       on Q. The clock energy stays about twice the kit's.
+     - Covered by ``rdff_function`` and the ``area_um2`` figure in
+       ``signoff run`` of ``.ci/run`` at 1210302: CLK to Q 1.21 and 1.23 times the
+       kit's at tt and 1.24 at ss (rise and fall), against the bar of 1.25,
+       and 68.95 um2.
+   * - U2
+     - Routes on the track grid could not be drawn at the 0.51 um pitch.
+       Two gate-contact levels need 0.47 um between their Metal1 against
+       tracks 0.42 um apart, and a Via1 on a boxed-in contact must sit
+       within 0.055 um of its column, which no single offset gives for the
+       split columns of the upper row.
+     - medium
+     - Routes are coordinates on the kit's 5 nm grid, and only the pins
+       sit on tracks. Gate contacts lie at two channel levels 0.48 um apart
+       and one level above the PMOS, each placed for its own neighbours.
+       The cell is 19 sites.
+     - Covered by ``drc``, ``lvs`` and ``lef`` of ``imsep_rdff_1`` in
+       ``signoff run`` of ``.ci/run`` at 1210302, and by
+       ``test_signal_pins_on_tracks`` in ``tests/test_rdff_layout.py`` on
+       the GDS that the build draws.
+   * - U3
+     - The CI budget summed to 60 minutes but did not hold.
+       Characterisation of twelve cells is estimated at 22 minutes against
+       12, and the faults rebuild and recheck patched copies with no row
+       paying for them.
+     - medium
+     - The plan's budget now has a faults row of 5 minutes and
+       characterisation at 14. ``imsep_rdff_1`` is drawn in about 0.5 s, so
+       drawing it three times (pytest, ``make gds``, ``rdff_mux_swap``) no
+       longer counts. pytest reads the GDS that the build draws.
+     - ``.ci/run`` on a clean clone on 2 cores at 1210302 took 1065 s.
+       Set-up took 20 s (budget 1 min), drawing, LEF and extraction 7 s
+       (2 min), characterisation 199 s (14 min), pytest 24 s (3 min) and
+       ``signoff run`` 813 s. ``signoff`` runs its checks side by side on
+       the two cores, and their own times were 170 s for the layout checks
+       (10 min), at most 374 s for logic, liberty and arcs (8 min), 521 s
+       for the spec benches (6 min) and 291 s for the faults (5 min). The
+       spec benches are over their share, open as
+       ``plan:budget:spec_benches``. No block is routed yet.
+   * - U4
+     - The separation of the D and CWS stages across the VDD rail had 3 nm
+       of margin at dx = 1.78 um and held only for 0.84 um PMOS. At
+       dx = 1.775 the distance is 2.4996 um, and a PMOS widened to 1.12 um
+       needs 2.19 um in x.
+     - high
+     - The bound sqrt(2.50^2 - g^2) with g = 3.44 - 2W is stated in the
+       notes, and the stages sit at opposite ends of the cell, 5.178 um
+       apart on the redrawn GDS.
+     - The cases at dx = 1.775 um (fails) and 1.785 um (passes) for
+       W = 0.84 in ``tests/test_rdff_separation.py``, and
+       ``test_stages_apart`` on the drawn cell. The deck that judges
+       ``sep_rdff`` is open as ``imsep:spec:sep_rdff``.
+   * - U5
+     - The ``rdff_mux_swap`` patch edited the island tuples of the old
+       generator, so after the rewrite it no longer applied, and a patch
+       that renames nets in a list while pins and routes stay at fixed
+       coordinates draws the same GDS, so ``lvs`` passes.
+     - high
+     - The patch moves the D pin onto the gate contact of the CWS stage in
+       the upper row and the CWS pin onto that of the D stage, so the GDS
+       differs.
+     - ``rdff_mux_swap`` caught by ``lvs`` in ``signoff run`` of
+       ``.ci/run`` at 1210302.
+   * - U6
+     - The platform's power grid shorted the flip-flop's Metal2. In a
+       routing probe of eight ``imsep_rdff_1`` among 79 kit cells, the
+       grid's Metal1-to-TopMetal1 via stacks (Metal2 pad 1.84 x 0.29 um)
+       merged with the cell's Metal2 rail crossings in six flip-flops and
+       came 0.115 um from its Metal2 in two (M2.b). The router and the DRC
+       deck do not see a merge.
+     - high
+     - Metal2 and above keep 0.355 um clear of every rail centre line. EQGLB,
+       RESET_B, ma and clkn cross the VDD rail on GatPoly through openings
+       of 0.27, 0.27 and 0.78 um in the middle ntap strip, against 1.00 um.
+     - ``test_rail_keepout`` and ``test_ntap_openings`` in
+       ``tests/test_rdff_layout.py`` on the GDS that the build draws, with
+       the cases of ``tests/test_structure.py``, until the structure deck
+       takes them over (``imsep:spec:structure_rdff``). The routed block
+       with the platform's grid is open as ``imsep:routed:run``.
 
 The first review also asked for [[rebuilt]] pairs for the site LEF and the
 generated Verilog. The pair for the cell LEFs (``lef/*.lef`` against

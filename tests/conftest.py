@@ -20,6 +20,20 @@ def root() -> Path:
     return ROOT
 
 
+@pytest.fixture
+def variant(root, tmp_path):
+    """A copy of the template with one piece of text replaced."""
+
+    def make(old: str, new: str) -> Path:
+        text = (root / "spec" / "template.toml").read_text()
+        assert old in text
+        path = tmp_path / "template.toml"
+        path.write_text(text.replace(old, new, 1))
+        return path
+
+    return make
+
+
 @pytest.fixture(scope="session")
 def cases() -> Path:
     return CASES

@@ -41,14 +41,6 @@ def cell(height: float = DOUBLE, openings=(), boundary: bool = True) -> tuple[db
     return layout, top
 
 
-def variant(root, tmp_path, old: str, new: str):
-    text = (root / "spec" / "template.toml").read_text()
-    assert old in text
-    path = tmp_path / "template.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
-
-
 # ----------------------------------------------------------------------------
 # Keep-out about each rail
 # ----------------------------------------------------------------------------
@@ -142,11 +134,11 @@ def test_single_height(y0, count):
     assert len(rail_keepout(layout, PROBE)) == count
 
 
-def test_keepout_from_template(root, tmp_path):
+def test_keepout_from_template(variant):
     layout, top = cell()
     box(top, layers.METAL2, 1.0, 4.13, 1.5, 4.6)
     assert len(rail_keepout(layout, PROBE)) == 1
-    path = variant(root, tmp_path, "keepout_um       = 0.355", "keepout_um       = 0.350")
+    path = variant("keepout_um       = 0.355", "keepout_um       = 0.350")
     assert rail_keepout(layout, PROBE, path) == []
 
 
@@ -367,8 +359,8 @@ def test_read_back(tmp_path):
     ("keepout_um       = 0.355", 'keepout_um       = "0.355"'),
 ], ids=["no-keepout", "no-gap", "keepout-text"])
 @pytest.mark.parametrize("check", [rail_keepout, ntap_openings])
-def test_template_garbled(root, tmp_path, old, new, check):
-    path = variant(root, tmp_path, old, new)
+def test_template_garbled(old, new, check, variant):
+    path = variant(old, new)
     with pytest.raises(TemplateError):
         check(cell()[0], PROBE, path)
 

@@ -14,14 +14,6 @@ NTAP_LINE = ("ntap      = { layer = [1, 0],  from_um = 3.63,  to_um = 3.93, "
              "overhang_um = 0.00 }\n")
 
 
-def variant(root, tmp_path, old: str, new: str):
-    text = (root / "spec" / "template.toml").read_text()
-    assert old in text
-    path = tmp_path / "template.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
-
-
 # ----------------------------------------------------------------------------
 # Values of the real template
 # ----------------------------------------------------------------------------
@@ -105,19 +97,19 @@ def test_garbled_file(cases):
 
 
 @pytest.mark.parametrize("line", [NWELL_LINE, NTAP_LINE], ids=["nwell", "ntap"])
-def test_band_missing(root, tmp_path, line):
+def test_band_missing(line, variant):
     with pytest.raises(TemplateError):
-        load_template(variant(root, tmp_path, line, ""))
+        load_template(variant(line, ""))
 
 
-def test_band_field_missing(root, tmp_path):
-    path = variant(root, tmp_path, ", overhang_um = 0.24 }", " }")
+def test_band_field_missing(variant):
+    path = variant(", overhang_um = 0.24 }", " }")
     with pytest.raises(TemplateError):
         load_template(path)
 
 
-def test_track_pitch_missing(root, tmp_path):
-    path = variant(root, tmp_path, "horizontal_pitch_um = 0.42\n", "")
+def test_track_pitch_missing(variant):
+    path = variant("horizontal_pitch_um = 0.42\n", "")
     with pytest.raises(TemplateError):
         load_template(path)
 
@@ -125,9 +117,9 @@ def test_track_pitch_missing(root, tmp_path):
 @pytest.mark.parametrize("height", ["single", "double"])
 @pytest.mark.parametrize("line", ["keepout_um       = 0.355\n", "ntap_gap_max_um  = 1.00\n"],
                          ids=["keepout", "ntap-gap"])
-def test_limit_missing(root, tmp_path, line, height):
+def test_limit_missing(line, height, variant):
     with pytest.raises(TemplateError, match=line.split()[0]):
-        load_template(variant(root, tmp_path, line, ""), height)
+        load_template(variant(line, ""), height)
 
 
 @pytest.mark.parametrize("height", ["single", "double"])
@@ -142,9 +134,9 @@ def test_limit_missing(root, tmp_path, line, height):
     ("ntap_gap_max_um  = 1.00", "ntap_gap_max_um  = [1.00]"),
 ], ids=["keepout-text", "keepout-nan", "keepout-zero", "keepout-negative",
         "gap-flag", "gap-inf", "gap-zero", "gap-list"])
-def test_limit_not_a_length(root, tmp_path, old, new, height):
+def test_limit_not_a_length(old, new, height, variant):
     with pytest.raises(TemplateError, match=old.split()[0]):
-        load_template(variant(root, tmp_path, old, new), height)
+        load_template(variant(old, new), height)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -153,14 +145,14 @@ def test_limit_not_a_length(root, tmp_path, old, new, height):
     ("height_um        = 3.78", 'height_um        = "3.78"'),
     ("horizontal_pitch_um = 0.42", "horizontal_pitch_um = false"),
 ], ids=["band-text", "band-flag", "height-text", "pitch-flag"])
-def test_not_a_number(root, tmp_path, old, new):
+def test_not_a_number(old, new, variant):
     with pytest.raises(TemplateError):
-        load_template(variant(root, tmp_path, old, new))
+        load_template(variant(old, new))
 
 
 @pytest.mark.parametrize("new", ["layer = [31]", "layer = [31, 0, 1]", 'layer = ["31", 0]',
                                  "layer = [31.0, 0]", "layer = 31"],
                          ids=["one", "three", "text", "float", "scalar"])
-def test_layer_not_a_pair(root, tmp_path, new):
+def test_layer_not_a_pair(new, variant):
     with pytest.raises(TemplateError):
-        load_template(variant(root, tmp_path, "layer = [31, 0]", new))
+        load_template(variant("layer = [31, 0]", new))

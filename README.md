@@ -11,7 +11,7 @@ Every cell is drawn by the project's own generator, on the kit's `CoreSite` (0.4
 | imsep_cwsp_1   | A, AD, Y  | Y = !A when A = AD, otherwise Y floats     | 12.96 x 3.78 | 48.99      | 8.015, 4.02                  |
 | imsep_cwsp_2   | A, AD, Y  | as imsep_cwsp_1, twice the stack widths    | 22.56 x 3.78 | 85.28      | 16.03, 8.04                  |
 | imsep_dly_1    | A, X      | X = A delayed by delta                     | 5.76 x 3.78  | 21.77      | see its notes                |
-| imsep_rdff_1   | D, CWS, EQGLB, CLK, RESET_B, Q, Q_N | rising-edge flip-flop, next state D when EQGLB = 1, else CWS; RESET_B clears Q | 17.28 x 7.56 | 130.64 | see its notes |
+| imsep_rdff_1   | D, CWS, EQGLB, CLK, RESET_B, Q, Q_N | rising-edge flip-flop, next state D when EQGLB = 1, else CWS; RESET_B clears Q | 9.12 x 7.56 | 68.95 | see its notes |
 
 The CWSP cells carry MOS capacitors on Y, which hold Y through a glitch of delta (case H1 of the design review). Their sizes and areas are the `lef` and `area_um2` figures of `signoff run`, and each cell's notes name the run; those of imsep_dly_1 are the same figures in the run of commit 9200587. imsep_rdff_1 sits on the double-height site `imsep_dh` (0.48 x 7.56 um, `lef/imsep_dh.lef`), and its Liberty comes later. The rest of the plan's cells (equivalence checker, voters, triplicated flip-flop, delay ladder, fill and tap) are not drawn yet. Each stands as a row in `signoff/pending`. The notes of each cell (`cells/NAME/notes.md`) give its design, its sizes and its measurements.
 

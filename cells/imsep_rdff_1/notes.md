@@ -20,60 +20,88 @@ The pins are listed in the following table.
 
 ## 2. Circuit
 
-The schematic `imsep_rdff_1.spice` is written by hand. Its stages are given in the following table. clkn and clkp are CLK inverted once and twice, and eqn is EQGLB inverted. The master node ma carries !D while CLK is low, and the slave node sa carries the state.
+The schematic `imsep_rdff_1.spice` is written by hand. Its stages are given in the following table. One inverter in the lower row makes clkn from CLK. clkn crosses the VDD rail on GatPoly and drives one inverter in each row for the positive clock (clkpl below, clkpu above). Each row inverts EQGLB for itself (eqnl, eqnu). The master node ma carries !D while CLK is low, and the slave node sa carries Q while RESET_B is high.
 
 | Stage               | Devices      | Function                                          | Enabled        |
 |---------------------|--------------|---------------------------------------------------|----------------|
-| clock inverters     | XPC*, XNC*   | clkn = !CLK, clkp = !clkn                         | always         |
-| select inverter     | XPE, XNE     | eqn = !EQGLB                                      | always         |
+| clock inverters     | XPC*, XNC*   | clkn = !CLK, clkpl = clkpu = !clkn                | always         |
+| select inverters    | XPE*, XNE*   | eqnl = eqnu = !EQGLB                              | always         |
 | D input stage       | XPD*, XND*   | ma = !D, three-high stacks gated by D, EQGLB, CLK | CLK = 0, EQGLB = 1 |
 | CWS input stage     | XPS*, XNS*   | ma = !CWS, the same stacks gated by CWS           | CLK = 0, EQGLB = 0 |
-| master inverter     | XPM0, XNM0   | mb = !ma                                          | always         |
-| master feedback     | XPF*, XNF*   | ma = NAND(mb, RESET_B), clocked                   | CLK = 1        |
-| slave input         | XPT*, XNT*   | sa = !ma, clocked                                 | CLK = 1        |
-| slave gate          | XPN*, XNN*   | sb = NAND(sa, RESET_B)                            | always         |
+| master feedback     | XPM0, XNM0, XPF*, XNF* | mb = !ma, ma = NAND(mb, RESET_B), clocked | CLK = 1    |
+| slave input         | XPI*, XNI*   | sa = !ma, clocked inverter                        | CLK = 1        |
 | slave feedback      | XPK*, XNK*   | sa = !sb, clocked                                 | CLK = 0        |
+| slave gate          | XPN*, XNN*   | sb = NAND(sa, RESET_B)                            | always         |
 | outputs             | XPQ*, XNQ*   | Q = !sb, Q_N = !Q                                 | always         |
 
 The reset acts on two nodes. The slave gate forces sb high, so Q is low at once. The master feedback forces ma high while CLK is high, so that the slave, which follows the master then, also stores 0 and Q stays low when RESET_B is released with CLK high. While CLK is low the master follows its input and the slave keeps the reset through its own feedback. The reset is therefore not needed in the input stages, which keeps the D path at one clocked stage.
 
+Q_N is taken from Q and not from the slave node, so that the slave node drives only the slave gate. Section 7 gives the reason.
+
 ## 3. Layout
 
-The cell is 17.28 x 7.56 um (36 `imsep_dh` sites, 130.64 um2), 2.48 times the 52.62 um2 of `sg13g2_dfrbp_1`. The area is the `area_um2` figure of `signoff run` at commit 4f33587. The cell is drawn by `layout.py` with `imsep.layout.rdff` on the double-height template. VSS runs at y = 0 and 7.56 and VDD at 3.78, and the upper row is the lower one flipped about the VDD rail.
+The cell is 9.12 x 7.56 um (19 `imsep_dh` sites, 68.95 um2), 1.31 times the 52.62 um2 of `sg13g2_dfrbp_1`. The area is the `area_um2` figure of `signoff run` at commit 1210302. The cell is drawn by `layout.py` with `imsep.layout.rdff` on the double-height template in about 0.5 s on one core (`make` prints the time of each cell). VSS runs at y = 0 and 7.56 and VDD at 3.78, and the upper row is the lower one mirrored about the VDD rail.
 
-The devices are grouped in islands along each row, as given in the following table, left to right.
+The generator holds fixed lists and does no search. Each row is a list of groups, each a run of diffusion strips (net, contacted or not) and poly columns (gate nets of the PMOS and NMOS part and their widths) at the contacted pitch of 0.51 um. Groups that meet on a strip share it. Gate contacts, via stacks, Metal1 to Metal4 routes, area fill and pins are lists of coordinates on the 5 nm grid. The groups are given in the following table, left to right.
 
-| Row   | Islands                                                                 |
+| Row   | Groups                                                                 |
 |-------|-------------------------------------------------------------------------|
-| lower | D input stage (subcell `imsep_rdff_1_d`), select and clock inverter, second clock inverter and master inverter, master feedback |
-| upper | Q inverter, Q_N inverter, slave input and feedback, slave gate, CWS input stage (subcell `imsep_rdff_1_cws`) |
+| lower | EQGLB inverter (eqnl), D input stage (subcell `imsep_rdff_1_d`), master feedback sharing `ma` with it, CLK inverter, ma inverter (mb) and clkn inverter (clkpl) sharing a rail strip |
+| upper | EQGLB inverter (eqnu) and Q inverter, Q_N inverter and slave gate, slave feedback and slave input sharing `sa`, clkn inverter (clkpu), CWS input stage (subcell `imsep_rdff_1_cws`) |
 
-Every gate is contacted in the channel of its row. Where the PMOS and NMOS of one column take different signals, the poly is split and contacted at two levels. The nets between islands are found by a negotiated maze search on Metal1 and Metal2 with a fixed seed. Six of them (`eqn`, `EQGLB`, `clkn`, `clkp`, `ma` and `RESET_B`) cross the VDD rail on Metal2, which the LEF carries as obstruction. The generator takes about four minutes. The pins hold Via1 landings on routing tracks, and the LEF is written by Magic on the site `imsep_dh` (`lef/imsep_dh.lef`, written by `imsep/layout/site.py` from the template).
+Four poly columns run through both rows and carry their net as a gate in each: EQGLB, RESET_B, ma and clkn. They cross the VDD rail through three openings of the middle ntap strip, 0.27, 0.27 and 0.78 um wide, against the limit of 1.00 um. No other net crosses between the rows. Every Metal2, Metal3 and Metal4 shape lies between 0.355 and 3.425 um of its row's rails, so none comes within 0.355 um of a rail centre line, where the block's power grid lands its via stacks.
 
-The area and the routing are a first layout. The search converged for this floorplan with an island gap of 1.2 um, and tighter gaps of 0.9 and 0.6 um did not converge, so the cell is wider than the devices need.
+Gate contacts sit at three levels: two in the channel between NMOS and PMOS (y = 1.275 and 1.755 um in row coordinates) and one above the PMOS (3.25 um). A poly column whose PMOS and NMOS take different signals is split and contacted at two levels. Metal3 carries the routes along the row on six levels between 0.865 and 3.25 um, short Metal2 bars join a contact to its level, and Metal4 carries EQGLB and eqnu along the upper row to the CWS stage. Only the pins sit on routing tracks, each with a Via1 landing clear of Metal2. The LEF is written by Magic on the site `imsep_dh` (`lef/imsep_dh.lef`, written by `imsep/layout/site.py` from the template).
 
 ## 4. Separation of the input stages
 
-The D and CWS input stages are the subcells `imsep_rdff_1_d` (lower row, left end) and `imsep_rdff_1_cws` (upper row, right end). The least distance between their same-polarity diffusions off the rails is 10.119 um, p+ to p+ between the two drains on `ma`, against the limit of 2.50 um of the `sep_rdff` row. The figure comes from `imsep.layout.rdff.separation` on the GDS of commit 4f33587.
+The D and CWS input stages are the subcells `imsep_rdff_1_d` (lower row, left) and `imsep_rdff_1_cws` (upper row, right). The least distance between their same-polarity diffusions off the rails is 5.178 um against the limit of 2.50 um of the `sep_rdff` row, from `imsep.layout.separation` on the GDS of commit 1210302.
 
-That function takes the Activ of each subcell, less GatPoly, as its source and drain pieces. It drops every piece with a contact under Metal1 labelled VDD or VSS, and calls a piece p+ where pSD covers it. It then returns the least Euclidean edge distance between same-polarity pieces of the two subcells. It fails if a subcell is missing or the two share no polarity. Its tests are in `tests/test_rdff_separation.py`. The separation deck that judges the row comes later (`imsep:spec:sep_rdff`).
+Across the VDD rail two PMOS diffusions of width W lie g = 3.44 - 2W apart in y, so two stages in different rows need sqrt(2.50^2 - g^2) in x (1.78 um at W = 0.84, 2.19 um at W = 1.12). The stages are placed at opposite ends of the cell, so no width change can bring them near that bound. The measurement takes the Activ of each subcell, less GatPoly, as its source and drain pieces, drops every piece with a contact under Metal1 labelled VDD or VSS, calls a piece p+ where pSD covers it, and returns the least Euclidean edge distance between same-polarity pieces of the two subcells. Its tests in `tests/test_rdff_separation.py` include the case at dx = 1.775 um for W = 0.84, which must fail. The separation deck that judges the row comes later (`imsep:spec:sep_rdff`).
 
 ## 5. Abutment
 
-`signoff`'s `abutment` check places double-height cells in rows of 7.56 um, beside each other and beside single-height cells in the lower row (R0) and the upper row (flipped, MX), so the junction of imsep_rdff_1 with the single-height cells is judged without an extra array. In `signoff run` at commit 4f33587 it found no violation on 27 side-by-side junctions in 10 rows of 7.56 um and 57 in 11 rows of 3.78 um.
+`signoff`'s `abutment` check places double-height cells in rows of 7.56 um, beside each other and beside single-height cells in the lower row (R0) and the upper row (flipped, MX). In `signoff run` at commit 1210302 it found no violation.
 
-## 6. Function and first figures
+## 6. Function and figures
 
 The `rdff_function` bench (`imsep/function.py`) runs the extracted imsep_rdff_1 beside the kit's extracted `sg13g2_dfrbp_1` in one ngspice run. Both cells see the same straight edges (50 ps from 20 to 80%) and 8 fF on Q. The sequence holds ten D-path edges with EQGLB = 1 and CWS opposite, six CWS-path edges with EQGLB = 0 and D opposite, and RESET_B asserted and released at both CLK levels while CLK runs. Q and Q_N are sampled 0.25 ns before each rising edge and must lie within 10% of their rail. The `rdff_function` row allows no wrong sample.
 
-The figures are given in the following table. They come from `signoff run` at commit 4f33587 on 2026-12-23, which ended at 01:05 UTC.
+The figures are given in the following table. They come from `signoff run` at commit 1210302.
 
 | Figure                         | imsep_rdff_1, tt | sg13g2_dfrbp_1, tt | imsep_rdff_1, ss | sg13g2_dfrbp_1, ss |
 |--------------------------------|------------------|--------------------|------------------|--------------------|
-| Wrong samples                  | 0 of 46          | 0 of 34            | 0 of 46          | 0 of 34            |
-| CLK to Q, rise / fall (ps)     | 312.2 / 388.7    | 196.0 / 192.3      | 500.8 / 625.5    | 301.1 / 301.3      |
-| D capacitance (fF)             | 2.08             | 2.06               | 1.98             | 2.00               |
-| Energy, rising CLK edge (fJ)   | 20.67            | 8.77               | 16.87            | 7.18               |
-| Energy, falling CLK edge (fJ)  | 24.56            | 12.87              | 19.89            | 10.38              |
+| Wrong samples                  | 0                | 0                  | 0                | 0                  |
+| CLK to Q, rise / fall (ps)     | 236.3 / 237.0    | 196.0 / 192.3      | 371.9 / 372.6    | 301.1 / 301.3      |
+| CLK to Q against the kit       | 1.21 / 1.23      |                    | 1.24 / 1.24      |                    |
+| D capacitance (fF)             | 2.10             | 2.06               | 2.00             | 2.00               |
+| Energy, rising CLK edge (fJ)   | 19.17            | 8.77               | 15.60            | 7.18               |
+| Energy, falling CLK edge (fJ)  | 24.57            | 12.87              | 19.79            | 10.38              |
 
-D sees about the load of the kit's D. The flip-flop is 1.6 to 2.1 times slower from CLK to Q and takes 1.9 to 2.4 times the clock energy. The likely causes are the wiring of clkn and clkp, which cross the cell on Metal2, and the two stages (slave gate and Q inverter) after the clocked slave input. They were not separated by simulation. These are the figures that the later Liberty must reproduce. `signoff`'s `logic` check agrees with the Verilog model (`always @(posedge CLK or negedge RESET_B)`, next state `EQGLB ? D : CWS`) over 225 steps at tt and ss.
+The run is `signoff run` in `.ci/run` on a clean clone at 1210302 on 2 cores. CLK to Q is within 1.25 times the kit's at both corners and on both edges, and D sees the kit's load. The clock energy is about twice the kit's, because clkn drives three inverters and the clocked gates of both rows, and the double-height cell has longer clock wiring. `signoff`'s `logic` check agrees with the Verilog model (`always @(posedge CLK or negedge RESET_B)`, next state `EQGLB ? D : CWS`) at tt and ss in the same run.
+
+## 7. Where the CLK-to-Q time goes
+
+The first layout (36 sites, commit 3e3b90a) was simulated beside the kit's cell, both extracted, in the CLK to Q study of imsep_rdff_1 (its results, Section 4). Its positive clock arrived 87 to 89 ps after the kit's, because each row inverted CLK twice over long Metal2 wiring, and on a falling Q the slave input waited for it. After the slave node, the slave gate took 92 and 74 ps against the 50 and 41 ps of the kit's inverter, and the Q inverter 78 and 70 ps against 51 and 45 ps.
+
+The redraw has one CLK inverter, and each row takes its positive clock from clkn on a poly column. With the sizes of the first layout it was 308.8 / 325.3 ps (rise / fall) at tt. It was then sized in steps, each judged on the extracted cell in the bench's decks at tt and ss. The steps are given in the following table. They were working-tree states before commit 1210302 and are not kept.
+
+| Step | Change                                                                  | CLK to Q at tt (ps) |
+|------|-------------------------------------------------------------------------|---------------------|
+| 1    | first redraw, sizes of the first layout                                 | 308.8 / 325.3       |
+| 2    | CLK and clkpu inverters 1.12 / 0.74 um, slave gate 0.84 / 0.74, keeper 0.42 | 278.1 / 281.3   |
+| 3    | Q_N taken from Q instead of the slave node, CLK inverter 1.20 / 0.90   | 242.7 / 256.7       |
+| 4    | Q inverter 1.20 / 0.95, slave gate PMOS 1.20 and NMOS 0.80, clkpu inverter 1.20 / 0.90, clocked slave PMOS 0.96, clkpl inverter and Q_N inverter 0.64 / 0.42, CWS clock PMOS 0.64 | 236.8 / 237.4 |
+
+Step 3 gave the most. The Q_N inverter had been the largest gate on the slave node, and moving it to Q cost the Q inverter less than it saved the slave input. In step 4 the rise and fall pull against each other: a wider slave gate NMOS speeds a rising Q but loads the slave node, which slows a falling Q, so the NMOS was set where the falling edge at tt and the rising edge at ss are both within 1.25 times the kit's. The PMOS widths stop at 1.20 um, where pSD still encloses the gate by 0.30 um, and the clocked slave PMOS at 0.96 um, clear of the gate contacts above it.
+
+The arrival of each net on the Q path of the committed cell is given in the following table, in ps after CLK at VDD/2. It comes from `studies/rdff_clkq/arrivals.py`, which reruns the `rdff_function` decks of `signoff run` with the inner nets written out, here on the decks of `signoff run` in `.ci/run` at commit 1210302. Its Q figures agree with the bench's to 0.1 ps.
+
+| Corner | Q    | clkn | clkpu | clkpl | sa    | sb    | Q     | Q of the kit |
+|--------|------|------|-------|-------|-------|-------|-------|--------------|
+| tt     | rise | 49.4 | 88.4  | 106.2 | 105.6 | 175.9 | 236.3 | 196.0        |
+| tt     | fall | 48.4 | 89.7  | 105.6 | 138.7 | 190.7 | 237.0 | 192.3        |
+| ss     | rise | 66.9 | 131.1 | 159.5 | 156.5 | 274.3 | 371.9 | 301.1        |
+| ss     | fall | 65.5 | 133.2 | 158.7 | 213.2 | 297.6 | 372.6 | 301.3        |
+
+The slave node now arrives 10 ps after the kit's on a rising Q and 32 ps after it on a falling Q, where it waits for clkpu. The rest of the gap lies in the slave gate, which puts the NAND of RESET_B between the slave node and the Q inverter, where the kit has an inverter. A slave that applies RESET_B in its feedback only would take that stage out of the Q path. It was not tried, because the ma column must stay a gate in the upper row.
