@@ -49,7 +49,7 @@ The generator holds fixed lists and does no search. Each row is a list of groups
 | lower | EQGLB inverter (eqnl), D input stage (subcell `imsep_rdff_1_d`), master feedback sharing `ma` with it, CLK inverter, ma inverter (mb) and clkn inverter (clkpl) sharing a rail strip |
 | upper | EQGLB inverter (eqnu) and Q inverter, Q_N inverter and slave gate, slave feedback and slave input sharing `sa`, clkn inverter (clkpu), CWS input stage (subcell `imsep_rdff_1_cws`) |
 
-Four poly columns run through both rows and carry their net as a gate in each: EQGLB, RESET_B, ma and clkn. They cross the VDD rail through three openings of the middle ntap strip, 0.27, 0.27 and 0.78 um wide, against the limit of 1.00 um. No other net crosses between the rows. Every Metal2, Metal3 and Metal4 shape lies between 0.355 and 3.425 um of its row's rails, so none comes within 0.355 um of a rail centre line, where the block's power grid lands its via stacks.
+Four poly columns run through both rows and carry their net as a gate in each: EQGLB, RESET_B, ma and clkn. They cross the VDD rail through three openings of the middle ntap strip, 0.27, 0.27 and 0.78 um wide, against the limit of 1.00 um, and every point of an opening lies within 0.62 um of an ntap contact of the strip on the GDS of commit 1210302, inside the tap reach of 2.00 um. No other net crosses between the rows. Every Metal2, Metal3 and Metal4 shape lies between 0.355 and 3.425 um of its row's rails, so none comes within 0.355 um of a rail centre line, where the block's power grid lands its via stacks.
 
 Gate contacts sit at three levels: two in the channel between NMOS and PMOS (y = 1.275 and 1.755 um in row coordinates) and one above the PMOS (3.25 um). A poly column whose PMOS and NMOS take different signals is split and contacted at two levels. Metal3 carries the routes along the row on six levels between 0.865 and 3.25 um, short Metal2 bars join a contact to its level, and Metal4 carries EQGLB and eqnu along the upper row to the CWS stage. Only the pins sit on routing tracks, each with a Via1 landing clear of Metal2. The LEF is written by Magic on the site `imsep_dh` (`lef/imsep_dh.lef`, written by `imsep/layout/site.py` from the template).
 
@@ -104,4 +104,4 @@ The arrival of each net on the Q path of the committed cell is given in the foll
 | ss     | rise | 66.9 | 131.1 | 159.5 | 156.5 | 274.3 | 371.9 | 301.1        |
 | ss     | fall | 65.5 | 133.2 | 158.7 | 213.2 | 297.6 | 372.6 | 301.3        |
 
-The slave node now arrives 10 ps after the kit's on a rising Q and 32 ps after it on a falling Q, where it waits for clkpu. The rest of the gap lies in the slave gate, which puts the NAND of RESET_B between the slave node and the Q inverter, where the kit has an inverter. A slave that applies RESET_B in its feedback only would take that stage out of the Q path. It was not tried, because the ma column must stay a gate in the upper row.
+The slave node now arrives 10 ps after the kit's on a rising Q and 32 ps after it on a falling Q, where it waits for clkpu. Two costs remain, both measured in the CLK to Q study (its results, Sections 4.3 and 5.3). The clock wiring is the larger: the clock nets carry 12.0 fF of extracted capacitance against 4.1 fF in the kit, most of it to ma and between clkn and its two inverter outputs, and without it the cell is within 9% of the kit from CLK to Q and takes about the kit's clock energy. The slave gate is the other: it puts the NAND of RESET_B between the slave node and the Q inverter, where the kit has an inverter. A schematic that takes Q from the slave node through two inverters and leaves the NAND to drive the keeper alone came within 1% of the kit in that study. It was not drawn, because it adds an inverter to the upper row, which is full at 19 sites.
