@@ -2,16 +2,13 @@
 # test_rdff_arrivals.py    Q path arrivals of the CLK to Q study
 # ----------------------------------------------------------------------------
 
-import importlib.util
 
 import numpy as np
 import pytest
 
-from imsep.paths import ROOT
+from study_module import load
 
-SPEC = importlib.util.spec_from_file_location("rdff_arrivals", ROOT / "studies" / "rdff_clkq" / "arrivals.py")
-arrivals = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(arrivals)
+arrivals = load("rdff_arrivals", "rdff_clkq", "arrivals.py")
 
 ArrivalError = arrivals.ArrivalError
 VDD = 1.2

@@ -104,4 +104,4 @@ The arrival of each net on the Q path of the committed cell is given in the foll
 | ss     | rise | 66.9 | 131.1 | 159.5 | 156.5 | 274.3 | 371.9 | 301.1        |
 | ss     | fall | 65.5 | 133.2 | 158.7 | 213.2 | 297.6 | 372.6 | 301.3        |
 
-The slave node now arrives 10 ps after the kit's on a rising Q and 32 ps after it on a falling Q, where it waits for clkpu. Two costs remain, both measured in the CLK to Q study (its results, Sections 4.3 and 5.3). The clock wiring is the larger: the clock nets carry 12.0 fF of extracted capacitance against 4.1 fF in the kit, most of it to ma and between clkn and its two inverter outputs, and without it the cell is within 9% of the kit from CLK to Q and takes about the kit's clock energy. The slave gate is the other: it puts the NAND of RESET_B between the slave node and the Q inverter, where the kit has an inverter. A schematic that takes Q from the slave node through two inverters and leaves the NAND to drive the keeper alone came within 1% of the kit in that study. It was not drawn, because it adds an inverter to the upper row, which is full at 19 sites.
+The slave node now arrives 10 ps after the kit's on a rising Q and 32 ps after it on a falling Q, where it waits for clkpu. Two costs remain, both measured in the CLK to Q study (its results, Sections 4.3 and 5.3). The clock wiring is the larger: the clock nets carry 12.0 fF of extracted capacitance against 3.6 fF in the kit, most of it to ma and between clkn and its two inverter outputs, and without it the cell is within 9% of the kit from CLK to Q and takes about the kit's clock energy. The slave gate is the other: it puts the NAND of RESET_B between the slave node and the Q inverter, where the kit has an inverter. A schematic that takes Q from the slave node through two inverters and leaves the NAND to drive the keeper alone came within 1% of the kit in that study. It was not drawn, because it adds an inverter to the upper row, which is full at 19 sites.
