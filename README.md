@@ -80,7 +80,7 @@ The folders are listed in the following table.
 | signoff/        | sign-off configuration, locked limits and open items       |
 | lef/, lib/      | committed LEF abstracts and Liberty, equal to the build's  |
 | probes/, reports/ | strike and hold probes, characterisation beside the kit, short reports |
-| studies/        | the flexcell study and the delay chain study for delta     |
+| studies/        | the flexcell study, the delay chain study for delta and the CLK to Q study of imsep_rdff_1 (`bash studies/rdff_clkq/run.sh`, not part of CI) |
 | tests/          | pytest, cases/ and faults/                                 |
 | doc/            | design review table: each case, its fix and its coverage   |
 
