@@ -10,7 +10,7 @@ import pytest
 from imsep.layout import layers
 from imsep.layout.canvas import LayoutError, nm
 from imsep.layout.separation import minimum_um, separated, separation
-from imsep.strike.charge import SpecError
+from imsep.hardening import SpecError
 
 MEMBERS = ("imsep_rdff_1_d", "imsep_rdff_1_cws")
 VDD     = 3.78

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from imsep.layout import layers
-from imsep.layout.canvas import Box, Canvas, LayoutError, fit
+from imsep.layout.canvas import Box, Canvas, LayoutError, fit, snap_up
 from imsep.rules import Rules, load_rules
 from imsep.template import Template, load_template
 
@@ -378,6 +378,7 @@ class RdffCell:
         self.m1_cap = rules["M1_c1"]
         self.via = rules["V1_a"]
         self.n_cut_top = round(C - self.via / 2 - rules["V1_c1"] - rules["M1_b"] - self.m1_cap, 3)
+        self.rail_vdd = round(self.template.rails[1][0] - self.template.rail_width / 2, 3)
 
     # ------------------------------------------------------------------------
     # Coordinates
@@ -467,7 +468,6 @@ class RdffCell:
 
         # Strips
         edge = self.rules["Cnt_c"]
-        rail_vdd = self.template.rails[1][0] - self.template.rail_width / 2
         for index, strip in enumerate(group.strips):
             if index == 0 and shared:
                 continue
@@ -480,7 +480,7 @@ class RdffCell:
             p_span = n_span = None
             if strip.p_cut:
                 cuts = self._column(canvas, x, P_BOTTOM + edge, p_top - edge, upper)
-                p_span = (cuts[0] - self.m1_cap, rail_vdd if strip.p == "VDD" else cuts[1] + self.m1_cap)
+                p_span = (cuts[0] - self.m1_cap, self.rail_vdd if strip.p == "VDD" else cuts[1] + self.m1_cap)
                 self._m1(canvas, x, *p_span, upper)
             if strip.n_cut:
                 cuts = self._column(canvas, x, N_BOTTOM + edge, min(n_top - edge, self.n_cut_top), upper)
@@ -556,7 +556,7 @@ class RdffCell:
             "3": (layers.VIA3, layers.METAL3, "Vn", layers.METAL4, "Vn"),
         }
         x, y, half = stack.x, stack.y, self.via / 2
-        for index, level in enumerate(stack.vias):
+        for level in stack.vias:
             via, below, below_rule, above, above_rule = plan[level]
             self.put(canvas, via, stack.upper, x - half, y - half, x + half, y + half)
             lower_kind = stack.m1 if level == "1" else "a"
@@ -565,11 +565,13 @@ class RdffCell:
                 dx, dy = self._landing(kind, rule)
                 self.put(canvas, spec, stack.upper, x - dx, y - dy, x + dx, y + dy)
 
-            # Above the PMOS the landing grows down, away from the rail, to
-            # the least Metal1 area
+            # Above the PMOS the landing runs up to the rail's spacing and
+            # grows down, away from the rail, to the least Metal1 area
             if level == "1" and y == G:
-                dx, dy = self._landing("a", "V1")
-                self.put(canvas, layers.METAL1, stack.upper, x - dx, G - 0.185, x + dx, G + 0.13)
+                dx, _ = self._landing("a", "V1")
+                top = round(self.rail_vdd - self.rules["M1_b"], 3)
+                self.put(canvas, layers.METAL1, stack.upper, x - dx, top - snap_up(self.rules["M1_d"] / (2 * dx)),
+                         x + dx, top)
 
     def _wire(self, canvas: Canvas, wire: Wire):
         spec, half = {"M1": (layers.METAL1, 0.08), "M2": (layers.METAL2, 0.10),

@@ -3,19 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import math
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
+from imsep.hardening import SpecError, read
 from imsep.layout import layers
 from imsep.layout.canvas import LayoutError
-from imsep.paths import ROOT
-from imsep.strike.charge import SpecError
 
 NAME  = "imsep_rdff_1"
 RAILS = ("VDD", "VSS")
-SPEC  = ROOT / "spec" / "hardening.toml"
 
 
 def separation(layout: db.Layout, top: str = NAME, members=(f"{NAME}_d", f"{NAME}_cws")) -> float:
@@ -109,13 +106,9 @@ def apart(pair: db.DEdgePair) -> float:
 # ----------------------------------------------------------------------------
 
 def minimum_um(path: Path | None = None) -> float:
-    path = path or SPEC
-    if not path.is_file():
-        raise SpecError(f"hardening spec {path} is missing")
+    path, table = read(path)
     try:
-        value = tomllib.loads(path.read_text())["separation"]["minimum_um"]
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"hardening spec {path} can't be read: {error}") from error
+        value = table["separation"]["minimum_um"]
     except (KeyError, TypeError) as error:
         raise SpecError(f"hardening spec {path} has no [separation] minimum_um") from error
     if (isinstance(value, bool) or not isinstance(value, (int, float))

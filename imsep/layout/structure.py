@@ -13,20 +13,9 @@ from imsep.template import Template, load_template
 
 HEIGHTS = ("single", "double")
 
-# Metal2 and the stack above it, bottom up, by GDS layer number
-UPPER = {
-    "Metal2":    10,
-    "Via2":      29,
-    "Metal3":    30,
-    "Via3":      49,
-    "Metal4":    50,
-    "Via4":      66,
-    "Metal5":    67,
-    "TopVia1":   125,
-    "TopMetal1": 126,
-    "TopVia2":   133,
-    "TopMetal2": 134,
-}
+# Metal2 and the stack above it, bottom up, by GDS layer number; every
+# datatype of a layer counts
+UPPER = {name: spec[0] for name, spec in layers.UPPER.items()}
 
 
 class Intrusion(NamedTuple):

@@ -3,22 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from imsep.paths import ROOT
+from imsep.hardening import SPEC, SpecError, read
 
 ELECTRON_CHARGE_C = 1.602176634e-19
 PAIR_ENERGY_EV    = 3.6
 SILICON_G_CM3     = 2.33
-
-SPEC = ROOT / "spec" / "hardening.toml"
-
-
-class SpecError(ValueError):
-    pass
-
 
 # ----------------------------------------------------------------------------
 # Deposited charge
@@ -103,13 +95,7 @@ class StrikeSpec:
 
 
 def load_strike(path: Path = SPEC) -> StrikeSpec:
-    path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"{path} is missing")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path} can't be read: {error}") from error
+    path, table = read(path)
     strike = table.get("strike")
     if not isinstance(strike, dict):
         raise SpecError(f"{path} has no [strike] table")
