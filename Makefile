@@ -22,7 +22,7 @@ LEF       := $(CELLS:%=build/lef/%.lef) build/lef/imsep_dh.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DRAWING   := $(wildcard imsep/*.py imsep/layout/*.py) spec/template.toml
 
-.PHONY: library venv gds lef extract lib verilog views signoff pytest test study-flexcell study-delta probe-strike probe-hold report-lib clean
+.PHONY: library venv gds lef extract lib verilog views decks signoff pytest test report-decks study-flexcell study-delta probe-strike probe-hold report-lib clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -84,6 +84,15 @@ pytest: gds
 
 signoff: library
 	$(STAGE) signoff signoff run signoff/imsep.toml
+
+# Hardening decks by hand, markers and summaries in build/decks
+decks: gds
+	$(PYTHON) -m imsep.decks.separation --out build/decks $(CELLS)
+	$(PYTHON) -m imsep.decks.structure --out build/decks $(CELLS)
+
+# reports/decks.md from the last sign-off run
+report-decks:
+	$(PYTHON) -m imsep.decks.report
 
 test: pytest signoff
 

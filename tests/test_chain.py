@@ -8,7 +8,7 @@ import pytest
 from imsep.layout import layers
 from imsep.layout.canvas import LayoutError, nm
 from imsep.layout.chain import ChainCell, Stage
-from imsep.layout.structure import rail_keepout
+from imsep.decks.structure import rail_keepout
 
 from drawn import Drawn
 

@@ -7,8 +7,8 @@ import pytest
 
 from imsep.layout import layers
 from imsep.layout.canvas import nm
-from imsep.layout.separation import minimum_um, separation
-from imsep.layout.structure import ntap_openings, rail_keepout
+from imsep.decks import extraction, output, separation
+from imsep.decks.structure import ntap_openings, rail_keepout
 from imsep.template import load_template
 
 from drawn import Drawn
@@ -110,8 +110,11 @@ def test_stages_are_subcells(drawn):
     assert placed == set(MEMBERS)
 
 
-def test_stages_apart(drawn):
-    assert separation(drawn.layout) >= minimum_um()
+def test_stages_apart(built, tmp_path):
+    found = extraction.extract(built(NAME), NAME, cache=None)
+    limit = separation.limits().minimum_um
+    least = separation.check(found, MEMBERS, limit, {"VDD", "VSS"}, output.Report("separation", tmp_path))
+    assert least >= limit
 
 
 # ----------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import pytest
 
 from imsep.layout import layers
 from imsep.layout.canvas import LayoutError, nm
-from imsep.layout.structure import UPPER, Intrusion, ntap_openings, rail_keepout, read_layout
+from imsep.decks.structure import UPPER, Intrusion, ntap_openings, rail_keepout, read_layout
 from imsep.template import TemplateError
 
 WIDTH  = 9.6

@@ -1,0 +1,4 @@
+# Table header without its closing bracket
+[separation
+minimum_um = 2.50
+polarity   = "same"

@@ -45,14 +45,40 @@ The CWSP output is three-state (function `!A`, three_state `A^AD`). Its enable a
 
 The `delta` bench (`benches/delta.sh`, run by `signoff` as a [[bench]] command on the extracted netlists at tt and ss) strikes the output of `sg13g2_inv_1` loaded by one `sg13g2_inv_1` with the design charge in both states, and measures the delay of `imsep_dly_1` driven by `sg13g2_inv_4` and loaded as in the protected assembly. Its figures are the `delta_cover` and `delta_excess` rows of the specification. The `cwsp_hold` bench (`benches/cwsp_hold.sh`) drives both CWSP elements the same way, with a glitch on A as wide as the delay of its leading edge through `imsep_dly_1`, and gives the droop of Y for the `cwsp_hold_1` and `cwsp_hold_2` rows. `make probe-hold` runs that measurement with MOS capacitors added on Y and writes `reports/probe_hold.md`.
 
-## 4. Tools
+## 4. Hardening decks
+
+The hardening decks judge what the kit's decks do not: the separation of redundant drains and the structure of double-height cells. Each deck is a KLayout Python script in `imsep/decks/`, which `signoff run` runs as a [[bench]] command (`benches/separation.sh`, `benches/structure.sh`) on the library's cells at both corners. The layout is the same at every corner, so the benches say `no_corners` and give the same figures twice.
+
+Every deck starts from one extraction of the cell (`imsep/decks/extraction.py`). It is a `klayout.db` LayoutToNetlist in deep mode whose layer derivations, connections and MOS, ntap1 and ptap1 extractions are read from the kit's LVS rule files under `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs` (`imsep/decks/kitdeck.py`) and not typed again. Labels name the nets. The extraction is kept in `build/decks/extraction/`, keyed by the GDS and the rule files, so the decks and corners of one run share it. A test compares it with the net-only netlist of the kit's own LVS deck on `imsep_rdff_1`. Each deck also checks that its extraction holds the MOS devices of the netlist that `signoff` extracted, so that it judges the same layout.
+
+The decks and their figures are listed in the following table.
+
+| Deck       | Figure                                 | Checks |
+|------------|----------------------------------------|--------|
+| separation | `separation.rdff_min_um`               | least edge distance between same-polarity sources and drains of different members of a redundant group (`spec/hardening.toml`), less those on VDD and VSS; a sensitive drain outside the prBoundary gives 0 |
+| structure  | `structure.rdff_faults`                | site `imsep_dh`, whole sites and two rows, rails and their nets in the GDS and the LEF pins, NWell and pSD in the edge zones, tap strips and the openings of the middle ntap strip, Metal2 and above clear of the rail keep-out |
+| structure  | `structure.single_faults`              | rails, rail keep-out and tap strips of the single-height cells (row `structure_single`, max 0) |
+
+A deck writes `NAME.lyrdb` with a marker on every violation, `NAME.json` with the markers and figures of each cell, and its figure lines. A cell that the deck does not judge (a cell without a redundant group, or the double-height checks on a single-height cell) is named in a note, with no figure. A missing or garbled GDS, LEF, template or specification, a missing member subcell or an extraction without devices stops the deck with exit 1 and no figure. `make report-decks` writes `reports/decks.md` from the last sign-off run.
+
+A deck can be run by hand on the built GDS, with the markers in build/decks:
+
+    make gds
+    .venv/bin/python -m imsep.decks.separation --out build/decks imsep_rdff_1
+    .venv/bin/python -m imsep.decks.structure --out build/decks imsep_rdff_1
+    klayout build/gds/imsep_rdff_1.gds -m build/decks/structure.lyrdb
+
+`make decks` runs both on every cell. The last command opens the cell with its markers in KLayout's marker browser (Tools, Marker Browser).
+
+## 5. Tools
 
 The project needs these tools on PATH, with the kit at `$PDK_ROOT/ihp-sg13g2`.
 
 | Tool      | Used for                                                       |
 |-----------|----------------------------------------------------------------|
 | `signoff` | the project's sign-off: kit DRC, abutment, LVS, extraction, LEF, originality, Liberty, specification rows and faults |
-| KLayout   | the `klayout.db` Python module draws the layouts (from PyPI, in the venv) |
+| KLayout   | the `klayout.db` Python module draws the layouts and runs the hardening decks (from PyPI, in the venv); `klayout` runs the kit's LVS deck in a test of the extraction |
+| OpenROAD  | `openroad -python` reads the LEF abstracts for the structure deck through OpenDB |
 | Magic     | LEF abstracts (`lef write`) from the GDS                       |
 | ngspice   | characterisation, the delta bench and strike probes            |
 | OpenSTA   | `sta` reads the buffer's Liberty in a test of the characteriser |
@@ -60,11 +86,11 @@ The project needs these tools on PATH, with the kit at `$PDK_ROOT/ihp-sg13g2`.
 
 `signoff run signoff/imsep.toml` is the sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything which failed stands in `signoff/pending`, the one list of open items, which also names every part of the plan not built yet.
 
-## 5. Layout generator
+## 6. Layout generator
 
 The cells are drawn with `klayout.db`, from the template in `spec/template.toml` and the kit's rule values in `sg13g2_tech_default.json` of the kit's KLayout DRC deck. No kit cell is read into a layout. PDKMaster with c4m-flexcell was the first choice, but its inverter on the kit's 3.78 um row violated 13 rule classes of the kit's DRC deck, while its own 5.31 um row was clean (`studies/flexcell/`, run by `make study-flexcell`, not part of CI). A cell on another row height would not abut the kit's cells, and no rule may be loosened, so `klayout.db` serves in place of PDKMaster.
 
-## 6. Repository
+## 7. Repository
 
 The folders are listed in the following table.
 
@@ -81,6 +107,7 @@ The folders are listed in the following table.
 | lef/, lib/      | committed LEF abstracts and Liberty, equal to the build's  |
 | probes/, reports/ | strike and hold probes, characterisation beside the kit, short reports |
 | studies/        | the flexcell study, the delay chain study for delta and the CLK to Q study of imsep_rdff_1 (`bash studies/rdff_clkq/run.sh`, not part of CI) |
+| imsep/decks/    | extraction from the kit's LVS rules, the separation and structure decks, the LEF reader and the deck report |
 | tests/          | pytest, cases/ and faults/                                 |
 | doc/            | design review table: each case, its fix and its coverage   |
 
