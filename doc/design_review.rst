@@ -45,8 +45,9 @@ The cases are listed in the following table.
      - Not covered. The edge-zone bands are drawn in both CWSP cells, which
        pass ``drc`` and ``abutment`` in ``signoff run signoff/imsep.toml`` of
        ``.ci/run`` at 7e9ad39. Rings are not drawn yet. Open as
-       ``plan:cell:imsep_tmrdff_1``, ``plan:deck:guardring``,
-       ``plan:deck:structure`` and ``imsep:spec:ring_tmr``.
+       ``plan:cell:imsep_tmrdff_1``, ``plan:deck:guardring`` and
+       ``imsep:spec:ring_tmr``. The structure deck checks the edge-zone
+       bands of every double-height cell (``structure_rdff``).
    * - R2
      - Decks that read nets from the kit's LVS comparison crashed on faults
        that change devices. The kit deck compares MOS W exactly, so the W,
@@ -55,7 +56,14 @@ The cases are listed in the following table.
      - One ``klayout.db`` extraction per cell with the kit deck's
        connections, shared by every deck. Members of a redundant group are
        named subcells, and copies are compared at the 1% tolerance.
-     - Not covered. Open as ``plan:deck:extraction`` and
+     - Partly covered. The extraction (``imsep/decks/extraction.py``) reads
+       the kit deck's derivations, connections and device extractions from
+       its rule files, is made once a cell and is shared by the separation
+       and structure decks. ``tests/test_deck_extraction.py`` compares it
+       with the kit deck's net-only netlist of ``imsep_rdff_1`` (devices,
+       W, L and named nets), and the drain faults, which move devices,
+       still give a figure and are caught in ``signoff run`` of ``.ci/run`` at df57848. The comparison of
+       copies at 1% is open as ``plan:deck:redundancy`` and
        ``plan:fault:copy_width``.
    * - R3
      - The wide-glitch fault could not fail. With AD held still, or fed
@@ -127,7 +135,15 @@ The cases are listed in the following table.
      - medium
      - One extraction a cell, shared by the decks, with ``no_corners``, run
        only inside ``signoff run``.
-     - Not covered. Open as ``plan:deck:extraction``.
+     - Covered for the two decks built so far. The extraction is kept in
+       ``build/decks/extraction`` keyed by the GDS and the kit's rule
+       files, so both decks at both corners share one extraction a cell
+       (about 0.1 s for ``imsep_rdff_1`` on an idle machine). In
+       ``signoff run`` of ``.ci/run`` at df57848 on 2 cores, beside the
+       other spec benches, the separation deck took 5.0 s at tt and 1.8 s
+       at ss, and the structure deck 37.0 s and 18.3 s, from the times of
+       their files. The guard ring, tap and redundancy decks are open as
+       their ``plan:deck`` rows.
    * - S1
      - The three kit flip-flops that vote the block's control signal were
        outside ``block_separation``. They share nets, so the placer pulls
@@ -283,6 +299,72 @@ The cases are listed in the following table.
        ``signoff run`` of ``.ci/run`` at 1210302: CLK to Q 1.21 and 1.23 times the
        kit's at tt and 1.24 at ss (rise and fall), against the bar of 1.25,
        and 68.95 um2.
+   * - H5
+     - The extraction read from the kit's rule files left every gate and
+       every PMOS bulk unconnected. KLayout's LVS language makes each layer
+       of ``connect(a, b)`` conductive within itself, and the Python
+       LayoutToNetlist does not, so the gate terminals on ``poly_con`` and
+       the bulk terminals on ``nwell_drw`` never joined the drawn shapes.
+     - high
+     - The reader declares each connected polygon layer conductive before
+       it connects the pair, as the LVS language does.
+     - ``test_rdff_matches_kit`` and ``test_comparison_fails_on_change`` in
+       ``tests/test_deck_extraction.py``
+       against the kit deck's net-only netlist of ``imsep_rdff_1``, with
+       a moved gate, swapped labels and a W 1 nm off each failing it.
+   * - H6
+     - The first separation deck took sources and drains from the device
+       terminals. A piece drawn in a member subcell whose device is
+       extracted in the parent has no terminal shape there, so four stack
+       nodes of ``imsep_rdff_1_d`` were not seen, and a small case read
+       2.53 um for a node 2.00 um from the other member.
+     - high
+     - Pieces are taken from every net, level by level, on the kit deck's
+       ``nsd_fet`` and ``psd_fet`` layers.
+     - ``test_stack_node`` and ``test_built_rdff_every_piece_seen`` in
+       ``tests/test_deck_separation.py``.
+   * - H7
+     - The deck reads 5.111 um between the D and CWS stages, where the
+       first measurement read 5.178 um. That measurement took only the
+       Activ drawn in each member. The kit's source and drain pieces run
+       from gate to gate, so the drain of the last PMOS of the D stage
+       takes in the Activ drawn beside it in the top cell, out to
+       x = 2.56 um. The least pair is its corner (2.56, 2.70) to the
+       corner (7.28, 4.66) of the CWS stage's PMOS,
+       sqrt(4.72^2 + 1.96^2) = 5.111 um.
+     - low
+     - None needed. The deck's reading is the one the plan asks for, and
+       it stays twice the limit of 2.50 um.
+     - ``test_built_rdff_by_hand`` in ``tests/test_deck_separation.py``, and
+       ``sep_rdff`` in ``signoff run`` of ``.ci/run`` at df57848.
+   * - H8
+     - Faults that had to be drawn differently from the plan's words. A
+       plain swap of the VDD and VSS labels between the middle and the top
+       rail ties VDD to the substrate through the top ptap strip, so
+       ``signoff`` could not extract the cell and ``vdd_outer_rail`` gave
+       an error and no catch. The lower row has no free room for a D-stage
+       drain beside the CWS stage or at its left and bottom edges, which
+       hold the select inverter and the ptap strip.
+     - medium
+     - ``vdd_outer_rail`` also removes the contacts of the top ptap strip.
+       ``rdff_drain_inside`` moves the clocked pair of the D stage into
+       the lower right corner with its PMOS narrowed to 0.11 um, 2.490 um
+       from the CWS stage. ``rdff_drain_outside`` moves the same pair to
+       the right edge, 5 nm past the prBoundary, while its distance to the
+       CWS stage stays 2.507 um, so only the rule for a drain outside the
+       cell can catch it.
+     - The three faults caught (``spec:sep_rdff`` twice,
+       ``spec:structure_rdff``) in ``signoff run`` of ``.ci/run`` at df57848.
+   * - H9
+     - The structure deck stopped with no figure on a cell with a missing
+       rail, did not see an NWell or pSD overhang longer than the
+       template's, and judged the keep-out and openings with the locked
+       template even when given another.
+     - medium
+     - A missing rail is a marker, the edge-zone window reaches every
+       shape past the side, and the template is passed to every check.
+     - ``test_layout_fault``, ``test_single_fault`` and
+       ``test_template_option`` in ``tests/test_deck_structure.py``.
    * - U2
      - Routes on the track grid could not be drawn at the 0.51 um pitch.
        Two gate-contact levels need 0.47 um between their Metal1 against
@@ -325,11 +407,12 @@ The cases are listed in the following table.
      - high
      - The bound sqrt(2.50^2 - g^2) with g = 3.44 - 2W is stated in the
        notes, and the stages sit at opposite ends of the cell, 5.178 um
-       apart on the redrawn GDS.
-     - The cases at dx = 1.775 um (fails) and 1.785 um (passes) for
-       W = 0.84 in ``tests/test_rdff_separation.py``, and
-       ``test_stages_apart`` on the drawn cell. The deck that judges
-       ``sep_rdff`` is open as ``imsep:spec:sep_rdff``.
+       apart on the redrawn GDS by the first measurement and 5.111 um by
+       the separation deck (case H7).
+     - The separation deck's cases at dx = 1.775 um (2.4996 um, fails)
+       and 1.785 um (passes) with g = 1.76 um in
+       ``tests/test_deck_separation.py``, and ``sep_rdff`` on the built
+       cell, 5.111 um, in ``signoff run`` of ``.ci/run`` at df57848.
    * - U5
      - The ``rdff_mux_swap`` patch edited the island tuples of the old
        generator, so after the rewrite it no longer applied, and a patch
@@ -352,11 +435,12 @@ The cases are listed in the following table.
      - Metal2 and above keep 0.355 um clear of every rail centre line. EQGLB,
        RESET_B, ma and clkn cross the VDD rail on GatPoly through openings
        of 0.27, 0.27 and 0.78 um in the middle ntap strip, against 1.00 um.
-     - ``test_rail_keepout`` and ``test_ntap_openings`` in
-       ``tests/test_rdff_layout.py`` on the GDS that the build draws, with
-       the cases of ``tests/test_structure.py``, until the structure deck
-       takes them over (``imsep:spec:structure_rdff``). The routed block
-       with the platform's grid is open as ``imsep:routed:run``.
+     - The structure deck's keep-out and opening checks, with the cases
+       of ``tests/test_structure.py`` and ``tests/test_deck_structure.py``
+       (0.354 um fails, 0.355 um passes; an opening of 1.00 um passes and
+       1.01 um fails), and ``structure_rdff`` at 0 faults in ``signoff run`` of ``.ci/run`` at df57848.
+       The routed block with the platform's grid is open as
+       ``imsep:routed:run``.
 
 The first review also asked for [[rebuilt]] pairs for the site LEF and the
 generated Verilog. The pair for the cell LEFs (``lef/*.lef`` against

@@ -41,7 +41,7 @@ def test_extraction_corner(run):
     text = report.write(run, "a test run")
     assert "| separation | imsep_rdff_1  |       0 | none | 0.09 s (tt) |" in text
     assert "| structure  | imsep_dly_1   |       0 | none | 0.04 s (tt) |" in text
-    assert "| structure  | imsep_rdff_1  |       2 | rail net 1, rail pin 1 | cache |" in text
+    assert "| structure  | imsep_rdff_1  |       2 | rail net 1, rail pin 1 | earlier, read from the cache |" in text
 
     for corner, cached in (("tt", True), ("ss", False)):
         edit(run / "spec" / "separation" / corner / "separation.json",

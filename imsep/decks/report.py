@@ -60,7 +60,7 @@ def extraction(corners: dict[str, dict], cell: str) -> str:
         if "extraction_s" in entry and not entry.get("extraction_cached"):
             return f"{entry['extraction_s']:.2f} s ({corner})"
     if any("extraction_s" in summary["cells"].get(cell, {}) for summary in corners.values()):
-        return "cache"
+        return "earlier, read from the cache"
     return "none"
 
 

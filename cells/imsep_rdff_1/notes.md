@@ -55,9 +55,11 @@ Gate contacts sit at three levels: two in the channel between NMOS and PMOS (y =
 
 ## 4. Separation of the input stages
 
-The D and CWS input stages are the subcells `imsep_rdff_1_d` (lower row, left) and `imsep_rdff_1_cws` (upper row, right). The least distance between their same-polarity diffusions off the rails is 5.178 um against the limit of 2.50 um of the `sep_rdff` row, from `imsep.layout.separation` on the GDS of commit 1210302.
+The D and CWS input stages are the subcells `imsep_rdff_1_d` (lower row, left) and `imsep_rdff_1_cws` (upper row, right), the redundant group of the cell in `spec/hardening.toml`. The separation deck (`imsep/decks/separation.py`) takes the kit LVS deck's source and drain pieces of each member, less those on VDD and VSS, and gives 5.111 um as the least distance between same-polarity pieces of the two stages, against the limit of 2.50 um of the `sep_rdff` row, in `signoff run` of `.ci/run` at df57848. The pair is the drain of the last PMOS of the D stage, whose piece runs on into Activ drawn in the top cell out to x = 2.56 um, and the nearest PMOS piece of the CWS stage, sqrt(4.72^2 + 1.96^2) apart.
 
-Across the VDD rail two PMOS diffusions of width W lie g = 3.44 - 2W apart in y, so two stages in different rows need sqrt(2.50^2 - g^2) in x (1.78 um at W = 0.84, 2.19 um at W = 1.12). The stages are placed at opposite ends of the cell, so no width change can bring them near that bound. The measurement takes the Activ of each subcell, less GatPoly, as its source and drain pieces, drops every piece with a contact under Metal1 labelled VDD or VSS, calls a piece p+ where pSD covers it, and returns the least Euclidean edge distance between same-polarity pieces of the two subcells. Its tests in `tests/test_rdff_separation.py` include the case at dx = 1.775 um for W = 0.84, which must fail. The separation deck that judges the row comes later (`imsep:spec:sep_rdff`).
+Across the VDD rail two PMOS diffusions of width W lie g = 3.44 - 2W apart in y, so two stages in different rows need sqrt(2.50^2 - g^2) in x (1.78 um at W = 0.84, 2.19 um at W = 1.12). The stages are placed at opposite ends of the cell, so no width change can bring them near that bound. The deck's tests include the case at dx = 1.775 um with g = 1.76 um, which must fail.
+
+The structure deck finds no fault in the cell in the same run: the site and size, the three rails with VSS, VDD and VSS in the labels and the LEF pins, the NWell and pSD bands of the edge zones, the tap strips with the three openings, and the keep-out of Metal2 and above.
 
 ## 5. Abutment
 
