@@ -11,8 +11,8 @@ JOBS     := $(shell nproc)
 STAGE    := bash scripts/stage.sh
 SUBMAKE  := $(MAKE) --no-print-directory
 
-PINS_imsep_cwsp_1 := A:input AD:input Y:tristate
-PINS_imsep_cwsp_2 := A:input AD:input Y:tristate
+PINS_imsep_cwsp_1 := A:input AD:input Y:output
+PINS_imsep_cwsp_2 := A:input AD:input Y:output
 PINS_imsep_dly_1  := A:input X:output
 PINS_imsep_rdff_1 := D:input CWS:input EQGLB:input CLK:input RESET_B:input Q:output Q_N:output
 SITE_imsep_rdff_1 := imsep_dh

@@ -5,7 +5,6 @@
 import argparse
 import re
 import sys
-from pathlib import Path
 
 from imsep.characterise import config
 from imsep.characterise.liberty import Group, LibertyError, read
@@ -33,26 +32,19 @@ def delay(timing: Group, kind: str, slew: int, load: int) -> float:
 
 
 def paths(cell: Group, grid: config.Grid) -> list[str]:
-    """A rise and fall delay for each combinational arc, and for each input that enables
-    and disables an output the six delays 01, 10, 0z, z1, 1z, z0."""
+    """A rise and a fall delay for each unate combinational arc."""
     lines = []
     at = (grid.specify_slew, grid.specify_load)
     for pin in cell.all("pin"):
         timings = pin.all("timing")
         for related in dict.fromkeys(timing.attributes.get("related_pin") for timing in timings):
-            kinds = {timing.attributes.get("timing_type", "combinational"): timing for timing in timings
-                     if timing.attributes.get("related_pin") == related}
-            if set(kinds) == {"three_state_enable", "three_state_disable"}:
-                enable, disable = kinds["three_state_enable"], kinds["three_state_disable"]
-                rise, fall = delay(enable, "cell_rise", *at), delay(enable, "cell_fall", *at)
-                off_low, off_high = delay(disable, "cell_rise", *at), delay(disable, "cell_fall", *at)
-                values = (rise, fall, off_low, rise, off_high, fall)
-            elif set(kinds) == {"combinational"} and kinds["combinational"].attributes.get("timing_sense") == "positive_unate":
-                arc = kinds["combinational"]
-                values = (delay(arc, "cell_rise", *at), delay(arc, "cell_fall", *at))
-            else:
-                raise VerilogError(f"{cell.names[0]} {related} to {pin.names[0]}: timing types {sorted(kinds)}; "
-                                   "only positive unate combinational arcs and three-state enable and disable pairs are written")
+            arcs = [timing for timing in timings if timing.attributes.get("related_pin") == related]
+            kinds = sorted(timing.attributes.get("timing_type", "combinational") for timing in arcs)
+            senses = [timing.attributes.get("timing_sense") for timing in arcs]
+            if kinds != ["combinational"] or senses[0] not in ("positive_unate", "negative_unate"):
+                raise VerilogError(f"{cell.names[0]} {related} to {pin.names[0]}: timing types {kinds}, senses {senses}; "
+                                   "only one unate combinational arc per pin pair is written")
+            values = (delay(arcs[0], "cell_rise", *at), delay(arcs[0], "cell_fall", *at))
             lines.append(f"        ({related} => {pin.names[0]}) = ({', '.join(f'{value:.3f}' for value in values)});")
     if not lines:
         raise VerilogError(f"{cell.names[0]} has no timing arc")

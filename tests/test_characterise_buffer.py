@@ -41,7 +41,7 @@ def test_benches():
     assert (rise.name, rise.levels, fall.name, fall.levels) == ("A_rise", {"A": 0}, "A_fall", {"A": 1})
     for bench in (rise, fall):
         assert (bench.cell, bench.moving, bench.output) == (CELL, "A", "X")
-        assert (bench.pull, bench.hold, bench.start) == (None, None, None)
+        assert (bench.pull, bench.start) == (None, None)
         assert bench.points == tuple(Point(slew, load) for slew in GRID.slews for load in GRID.loads)
 
 
@@ -57,7 +57,7 @@ def test_transient_deck(index, start, end):
     assert "xdut a x vdd vss hand_buffer" in deck
     assert re.search(rf"(?m)^va a 0 pwl\(0 {start:g} {EDGE:g} {start:g} \{{\S+\}} {end:g}\)$", deck)
     assert "cload x 0 {load}" in deck
-    assert not re.search(r"(?m)^(vpull|bpull|vhold) ", deck)
+    assert not re.search(r"(?m)^(vpull|bpull) ", deck)
     assert deck.count("\ntran ") == SHAPE[0] * SHAPE[1]
     assert decks.columns(bench, ["A", "X", "VDD", "VSS"]) == ["time", "v(a)", "v(x)", "i(va)", "i(vvdd)"]
 
@@ -178,7 +178,7 @@ def test_liberty_of_the_arc(hand_model):
     assert float(source.attributes["rise_capacitance"]) == near(wanted("rise", GRID.quick_slew, GRID.quick_load)["cap"] / 1e-12)
     assert output.attributes["direction"] == "output"
     assert output.attributes["function"] == "A"
-    assert "three_state" not in output.attributes and "capacitance" not in output.attributes
+    assert "state_function" not in output.attributes and "capacitance" not in output.attributes
     timing = output.one("timing")
     assert timing.attributes == {"related_pin": "A", "timing_sense": "positive_unate", "timing_type": "combinational"}
     assert timing.one("cell_fall").numbers("values") == near(grid_of("fall", "delay") / 1e-9)

@@ -8,7 +8,6 @@ from pathlib import Path
 
 import pytest
 
-from imsep import spice
 from imsep.characterise import config, cwsp, decks, liberty, measure, runner
 from imsep.characterise.decks import Bench, Point
 
@@ -61,7 +60,7 @@ def test_internal_energy_of_inner_capacitor(inverter):
 
 
 # ----------------------------------------------------------------------------
-# Pin capacitance, release and leakage
+# Pin capacitance and leakage
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("start, sign", [(0, 1), (1, -1)])
@@ -73,17 +72,6 @@ def test_charge_over_swing_of_capacitor(tmp, start, sign):
     assert measure.capacitance(charge, VDD) == pytest.approx(20e-15, rel=0.005)
 
 
-# The driver's current falls linearly with A, so it drops through 10% of its
-# start at 90% of the input ramp, 0.4 ramps after A's midpoint, and from 80%
-# to 20% in 0.6 ramps, which is the input slew itself.
-def test_release_of_linear_driver(tmp):
-    slew = 100e-12
-    bench = Bench("release", "hand_release", {"A": 0}, "A", "Y", (Point(slew, 2e-15),), hold=GRID.held_share)
-    found = cwsp.disabled(bench, bench_run(tmp, bench), TT, GRID)
-    assert found["delay"] == pytest.approx(0.4 * decks.ramp(slew, GRID), rel=0.01)
-    assert found["slew"] == pytest.approx(slew, rel=0.01)
-
-
 def test_leakage_of_resistors(tmp):
     states = runner.run_leakage("hand_leak", [{"A": 0}, {"A": 1}], TT, tmp / "leakage", HAND)
     assert states[0]["VDD"] == pytest.approx(VDD ** 2 / 1.2e6, rel=1e-3)
@@ -91,8 +79,21 @@ def test_leakage_of_resistors(tmp):
     assert states[1]["A"] == pytest.approx(VDD ** 2 / 2.4e6, rel=1e-3)
 
 
+# hand_held: Y on a 1.2 Meg and 2.4 Meg divider, so a floating Y sits at two
+# thirds of the supply. A source holding Y low would triple the supply's
+# power and one holding it high would zero it. A and AD see unequal loads,
+# so that a swapped state shows.
+def test_leakage_with_y_floating(tmp):
+    states = runner.run_leakage("hand_held", cwsp.leakage_states(), TT, tmp / "held", HAND)
+    for index, (levels, found) in enumerate(zip(cwsp.leakage_states(), states)):
+        assert sorted(found) == ["A", "AD", "VDD", "VSS"], index
+        assert found["VDD"] == pytest.approx(VDD ** 2 / 3.6e6, rel=1e-3), index
+        assert found["A"] == pytest.approx(levels["A"] * VDD ** 2 / 1e6, rel=1e-3, abs=1e-15), index
+        assert found["AD"] == pytest.approx(levels["AD"] * VDD ** 2 / 3e6, rel=1e-3, abs=1e-15), index
+
+
 # ----------------------------------------------------------------------------
-# Kit cells: a second simulation and the kit's own tables
+# Kit inverter against the kit's own tables
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -100,29 +101,8 @@ def kit_netlists(tmp, kit):
     folder = tmp / "kit"
     folder.mkdir()
     source = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    for cell in ("sg13g2_einvn_2", "sg13g2_inv_1"):
-        shutil.copy(source, folder / f"{cell}.spice")
+    shutil.copy(source, folder / "sg13g2_inv_1.spice")
     return folder
-
-
-# Charge over the whole swing against the small-signal capacitance at half
-# the supply, from an AC run of the same disabled driver. Junction
-# capacitance falls with reverse bias, so the two agree only to about 20%.
-def test_floating_output_capacitance_against_ac(tmp, kit_netlists):
-    swing = []
-    for start in (0, 1):
-        bench = Bench(f"float_{start}", "sg13g2_einvn_2", {"A": 0, "TE_B": 1, "Z": start}, "Z", None, (Point(50e-12, 0.0),))
-        wave = bench_run(tmp, bench, kit_netlists)
-        swing.append(measure.capacitance(measure.delivered(wave.time, wave["i(vz)"], start=decks.RELEASE[1]), VDD))
-    path, _ = decks.netlist("sg13g2_einvn_2", kit_netlists)
-    deck = "\n".join(["* sg13g2_einvn_2 disabled, small-signal output capacitance", *decks.models(TT), f".include {path}",
-                      "xdut z a te_b vdd vss sg13g2_einvn_2", f"vvdd vdd 0 {VDD}", "vvss vss 0 0", "va a 0 0",
-                      f"vte_b te_b 0 {VDD}", f"vz z 0 dc {VDD / 2} ac 1", ".control", "ac lin 1 1meg 1meg",
-                      "let c = -imag(i(vz))/(2*pi*1e6)", "print c", "quit", ".endc", ".end"])
-    text = spice.run(tmp / "ac", "ac", deck)
-    spice.check(text)
-    small = runner.read_printed(text, ["c"])["c"]
-    assert sum(swing) / 2 == pytest.approx(small, rel=0.2)
 
 
 # The kit's tables come from its own netlist and input edge, so only a

@@ -7,8 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from imsep.characterise.measure import (MeasureError, capacitance, crossing, crossings, delay, delivered, release_slew,
-                                        released, settled, slew)
+from imsep.characterise.measure import MeasureError, capacitance, crossing, crossings, delay, delivered, settled, slew
 
 VDD  = 1.2
 NS   = 1e-9
@@ -234,55 +233,6 @@ def test_capacitance_without_a_swing_raises(swing):
 
 
 # ----------------------------------------------------------------------------
-# Release of a held output
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_released_and_its_slew(sign):
-    time, current = wave((0, 100 * UA), (1, 100 * UA), (2, 0), (3, 0))
-    assert released(time, sign * current, 10, after=0.5 * NS) == near(1.9 * NS)
-    assert release_slew(time, sign * current, 20, 80, after=0.5 * NS) == near(0.6 * NS)
-
-
-def test_released_end_current_just_below_the_share():
-    time, current = wave((0, -100 * UA), (1, -100 * UA), (2, -9.9 * UA), (3, -9.9 * UA))
-    assert released(time, current, 10, after=0) == near((1 + 90 / 90.1) * NS)
-
-
-def test_released_end_current_just_above_the_share_raises():
-    time, current = wave((0, -100 * UA), (1, -100 * UA), (2, -10.1 * UA), (3, -10.1 * UA))
-    with pytest.raises(MeasureError, match="still carries"):
-        released(time, current, 10, after=0)
-
-
-def test_released_takes_the_last_fall():
-    time, current = wave((0, 100 * UA), (0.5, 5 * UA), (1, 50 * UA), (1.5, 100 * UA), (2.5, 0), (3, 0))
-    assert released(time, current, 10, after=0) == near(2.4 * NS)
-    with pytest.raises(MeasureError, match="never falls"):
-        released(time, current, 10, after=2.5 * NS)
-
-
-def test_released_without_current_raises():
-    time, current = wave((0, 0), (1, 50 * UA), (2, 0))
-    with pytest.raises(MeasureError, match="no current"):
-        released(time, current, 10, after=0)
-
-
-@pytest.mark.parametrize("share", [0, 100, -10])
-def test_released_share_outside_raises(share):
-    time, current = wave((0, 100 * UA), (1, 0))
-    with pytest.raises(MeasureError, match="outside 0 to 100"):
-        released(time, current, share, after=0)
-
-
-@pytest.mark.parametrize("lower, upper", [(80, 20), (0, 80), (20, 100)])
-def test_release_slew_thresholds_out_of_order_raise(lower, upper):
-    time, current = wave((0, 100 * UA), (1, 0))
-    with pytest.raises(MeasureError, match="not in order"):
-        release_slew(time, current, lower, upper, after=0)
-
-
-# ----------------------------------------------------------------------------
 # Garbled waves
 # ----------------------------------------------------------------------------
 
@@ -305,8 +255,6 @@ MEASURES = {
     "slew":         lambda t, v: slew(t, v, VDD, "rise", 20, 80),
     "settled":      lambda t, v: settled(t, v, VDD, VDD),
     "delivered":    lambda t, v: delivered(t, v),
-    "released":     lambda t, v: released(t, VDD - np.asarray(v, float), 10, after=0),
-    "release_slew": lambda t, v: release_slew(t, VDD - np.asarray(v, float), 20, 80, after=0),
 }
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from imsep.characterise.liberty import read
-from imsep.characterise.report import ReportError, lookup, shape
+from imsep.characterise.report import ReportError, figures, lookup, shape
 
 CASES        = Path(__file__).resolve().parent / "cases" / "report"
 CHARACTERISE = Path(__file__).resolve().parent / "cases" / "characterise"
@@ -53,11 +53,11 @@ def test_two_axis_table_needs_a_load(timing):
 # Cell shapes
 # ----------------------------------------------------------------------------
 
-def test_shape_of_buffer_and_three_state():
+def test_shape_of_buffer_and_held_cell():
     buffer = read((CHARACTERISE / "buffer.lib").read_text()).one("cell", "small_buf")
-    tristate = read((CHARACTERISE / "tristate.lib").read_text()).one("cell", "small_tinv")
-    assert shape(buffer) == ((), "X", "combinational")
-    assert shape(tristate) == ((), "Y", "three_state_enable")
+    held = read((CHARACTERISE / "held.lib").read_text()).one("cell", "small_cwsp")
+    assert shape(buffer) == ((), "X")
+    assert shape(held) == (("A", "AD"), "Y")
 
 
 @pytest.mark.parametrize("change", [
@@ -68,3 +68,35 @@ def test_shape_needs_one_output(change):
     text = (CHARACTERISE / "buffer.lib").read_text().replace(*change)
     with pytest.raises(ReportError, match="output pins, expected one"):
         shape(read(text).one("cell", "small_buf"))
+
+
+# ----------------------------------------------------------------------------
+# Figures of a held cell
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def held():
+    return figures(read((CHARACTERISE / "held.lib").read_text()).one("cell", "small_cwsp"), ("A", "AD"), "Y", 0.05, 0.025)
+
+
+def test_held_arcs(held):
+    assert held["arcs"] == {
+        "A":  pytest.approx({"cell_rise": 31, "cell_fall": 42, "rise_transition": 51, "fall_transition": 62}),
+        "AD": pytest.approx({"cell_rise": 33, "cell_fall": 44, "rise_transition": 53, "fall_transition": 64}),
+    }
+
+
+def test_held_output_has_no_capacitance(held):
+    assert held["caps"] == pytest.approx({"A": 1.5, "AD": 2.5})
+
+
+def test_held_energy_and_leakage(held):
+    assert held["energy"] == pytest.approx({"Y from A": 90, "Y from AD": 110})
+    assert held["leakage"] == {"!A&!AD": 210, "A&AD": 70, "!A&AD": 30, "A&!AD": 40}
+
+
+# A held output still needs a combinational arc from each input
+def test_held_cell_with_a_three_state_arc_fails():
+    text = (CHARACTERISE / "held.lib").read_text().replace("timing_type : combinational", "timing_type : three_state_enable", 1)
+    with pytest.raises(ReportError, match="has 0 combinational arcs from A"):
+        figures(read(text).one("cell", "small_cwsp"), ("A", "AD"), "Y", 0.05, 0.025)

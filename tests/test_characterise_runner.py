@@ -96,7 +96,7 @@ def test_missing_netlist_fails(tmp_path):
         transient(bench, TT, GRID, tmp_path)
 
 
-def test_pulled_and_held_output_refused(cases):
-    bench = Bench("both", "hand_cap", {"A": 0}, "A", "Y", (Point(5e-11, 2e-15),), pull=0, hold=0.5)
-    with pytest.raises(DeckError, match="not both"):
+def test_pull_without_a_loaded_output_refused(cases):
+    bench = Bench("unloaded", "hand_cap", {"A": 0, "Y": 0}, "Y", None, (Point(5e-11, 0.0),), pull=0)
+    with pytest.raises(DeckError, match="only a loaded output can be pulled"):
         transient(bench, TT, GRID, cases / "hand")

@@ -2,6 +2,9 @@
 # test_liberty_read.py     Liberty reader and a writer round trip
 # ----------------------------------------------------------------------------
 
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -92,23 +95,34 @@ def grid() -> config.Grid:
     return config.load_grid()
 
 
+ROWS = ("L L : - : H", "H H : - : L", "L H : - : N", "H L : - : N")
+
+
+def held_cell(output: liberty.Pin, rows: tuple = ROWS, inputs: str = "A AD") -> liberty.Cell:
+    sources = [liberty.Pin("A", "input", (2.1e-15, 2.0e-15, 2.2e-15)), liberty.Pin("AD", "input", (3e-15,) * 3)]
+    return liberty.Cell("small_cwsp", 12.34, [("!A&!AD", 1.5e-12), ("A&AD", 2.5e-12)], [*sources, output],
+                        liberty.Statetable(inputs, "IQ", rows))
+
+
 @pytest.fixture(scope="module")
-def written(grid):
+def corner() -> config.Corner:
+    return config.Corner("tt", "tt", 1.2, 25.0, "typ", "typ", "typ", Path("lib/small_tt.lib"))
+
+
+@pytest.fixture(scope="module")
+def written(grid, corner):
     shape  = (len(grid.slews), len(grid.loads))
     delays = (20 + np.arange(shape[0] * shape[1]).reshape(shape)) * 1e-12
     energy = (3 + np.arange(shape[0] * shape[1]).reshape(shape)) * 1e-15
-    output = liberty.Pin("Y", "output", (1.5e-15, 1.25e-15, 1.75e-15), function="!A", three_state="A^AD")
-    output.timings.append(liberty.Timing("A", "three_state_enable", "non_unate", {
+    output = liberty.Pin("Y", "output", None, state_function="IQ")
+    output.timings.append(liberty.Timing("A", "combinational", "negative_unate", {
         "cell_rise":       liberty.Table(delays),
         "rise_transition": liberty.Table(2 * delays),
         "cell_fall":       liberty.Table(delays + 5e-12),
         "fall_transition": liberty.Table(2 * delays + 5e-12),
     }))
     output.powers.append(liberty.Power("A", liberty.Table(energy), liberty.Table(2 * energy)))
-    source = liberty.Pin("A", "input", (2.1e-15, 2.0e-15, 2.2e-15))
-    cell   = liberty.Cell("small_cwsp", 12.34, [("!A&!AD", 1.5e-12), ("A&AD", 2.5e-12)], [source, output])
-    corner = config.Corner("tt", "tt", 1.2, 25.0, "typ", "typ", "typ", Path("lib/small_tt.lib"))
-    return read(liberty.library(corner, grid, [cell])), delays, energy
+    return read(liberty.library(corner, grid, [held_cell(output)])), delays, energy
 
 
 def test_round_trip_header(written, grid):
@@ -124,10 +138,21 @@ def test_round_trip_tables(written):
     library, delays, energy = written
     pin = library.one("cell", "small_cwsp").one("pin", "Y")
     timing = pin.one("timing")
-    assert timing.attributes["timing_type"] == "three_state_enable"
+    assert timing.attributes == {"related_pin": "A", "timing_sense": "negative_unate", "timing_type": "combinational"}
     assert timing.one("cell_rise").numbers("values") == pytest.approx(delays / 1e-9, rel=1e-6)
     assert timing.one("cell_fall").numbers("values") == pytest.approx((delays + 5e-12) / 1e-9, rel=1e-6)
     assert pin.one("internal_power").one("fall_power").numbers("values") == pytest.approx(2 * energy / 1e-12, rel=1e-6)
+
+
+def test_round_trip_statetable(written):
+    library, _, _ = written
+    cell = library.one("cell", "small_cwsp")
+    table = cell.one("statetable")
+    assert table.names == ["A AD", "IQ"]
+    assert [row.strip() for row in table.attributes["table"].split(",")] == list(ROWS)
+    output = cell.one("pin", "Y")
+    assert output.attributes["state_function"] == "IQ"
+    assert not {"function", "three_state", "capacitance"} & set(output.attributes)
 
 
 def test_round_trip_capacitance_and_leakage(written):
@@ -135,7 +160,61 @@ def test_round_trip_capacitance_and_leakage(written):
     cell = library.one("cell", "small_cwsp")
     assert float(cell.attributes["area"]) == pytest.approx(12.34, rel=1e-9)
     assert float(cell.one("pin", "A").attributes["capacitance"]) == pytest.approx(0.0021, rel=1e-9)
-    assert float(cell.one("pin", "Y").attributes["fall_capacitance"]) == pytest.approx(0.00175, rel=1e-9)
+    assert float(cell.one("pin", "A").attributes["fall_capacitance"]) == pytest.approx(0.0022, rel=1e-9)
     assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(2.0, rel=1e-9)
     leakage = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.all("leakage_power")}
     assert leakage == pytest.approx({"!A&!AD": 1.5, "A&AD": 2.5}, rel=1e-9)
+
+
+# OpenSTA must take the statetable and the negative-unate arc without a
+# warning, with A rising to Y falling
+def test_opensta_reads_the_held_cell(written, grid, corner, tmp_path):
+    sta = shutil.which("sta")
+    assert sta is not None, "OpenSTA (sta) is not on PATH"
+    library, _, _ = written
+    output = liberty.Pin("Y", "output", None, state_function="IQ")
+    output.timings.append(liberty.Timing("A", "combinational", "negative_unate", {
+        kind: liberty.Table(np.full((len(grid.slews), len(grid.loads)), 30e-12))
+        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}))
+    (tmp_path / "held.lib").write_text(liberty.library(corner, grid, [held_cell(output)]))
+    (tmp_path / "top.v").write_text("module top (in, out);\n  input in;\n  output out;\n"
+                                    "  small_cwsp u1 (.A(in), .Y(out));\nendmodule\n")
+    (tmp_path / "arc.tcl").write_text("\n".join([
+        "read_liberty held.lib", "read_verilog top.v", "link_design top",
+        "report_dcalc -from u1/A -to u1/Y -digits 6", ""]))
+    done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "arc.tcl"], cwd=tmp_path, capture_output=True, text=True)
+    found = done.stdout + done.stderr
+    assert done.returncode == 0, found
+    assert not re.search(r"(?i)warning|error", found), found
+    assert "Arc sense: negative_unate" in found and "Arc type: combinational" in found
+    assert "A ^ -> Y v" in found and "A v -> Y ^" in found
+
+
+# ----------------------------------------------------------------------------
+# Writer refusals
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("logic", [{}, {"function": "!A", "state_function": "IQ"}], ids=["neither", "both"])
+def test_output_needs_one_function(grid, corner, logic):
+    with pytest.raises(LibertyError, match="exactly one of function and state_function"):
+        liberty.library(corner, grid, [held_cell(liberty.Pin("Y", "output", None, **logic))])
+
+
+@pytest.mark.parametrize("rows", [
+    pytest.param((), id="no rows"),
+    pytest.param(ROWS[:3] + ("L : - : N",), id="one input short"),
+    pytest.param(ROWS[:3] + ("H L H : - : N",), id="one input over"),
+    pytest.param(ROWS[:3] + ("H L : N",), id="no next state"),
+    pytest.param(ROWS[:3] + ("H L : - : N : N",), id="extra field"),
+])
+def test_garbled_statetable_raises(grid, corner, rows):
+    output = liberty.Pin("Y", "output", None, state_function="IQ")
+    with pytest.raises(LibertyError, match="statetable"):
+        liberty.library(corner, grid, [held_cell(output, rows)])
+
+
+@pytest.mark.parametrize("inputs", ["A B", "A Y"])
+def test_statetable_of_a_pin_that_is_no_input_raises(grid, corner, inputs):
+    output = liberty.Pin("Y", "output", None, state_function="IQ")
+    with pytest.raises(LibertyError, match="statetable input .* is no input pin"):
+        liberty.library(corner, grid, [held_cell(output, inputs=inputs)])

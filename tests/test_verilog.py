@@ -12,23 +12,29 @@ from imsep.characterise import config
 from imsep.characterise.liberty import read
 from imsep.verilog import VerilogError, block, delay, model, paths
 
-CASES    = Path(__file__).resolve().parent / "cases" / "characterise"
-TRISTATE = (CASES / "tristate.lib").read_text()
-BUFFER   = (CASES / "buffer.lib").read_text()
-SOURCE   = "lib/tristate.lib"
+CASES  = Path(__file__).resolve().parent / "cases" / "characterise"
+HELD   = (CASES / "held.lib").read_text()
+BUFFER = (CASES / "buffer.lib").read_text()
+SOURCE = "lib/held.lib"
 
-# 01, 10, 0z, z1, 1z, z0 at slew index 1 and load index 2
-EXPECTED = "        (EN => Y) = (0.031, 0.042, 0.013, 0.031, 0.024, 0.042);"
+# Rise then fall at slew index 1 and load index 2
+EXPECTED = ["        (A => Y) = (0.031, 0.042);", "        (AD => Y) = (0.033, 0.044);"]
 
 HAND = """\
 `timescale 1ns/10ps
-module small_tinv (A, EN, Y);
+module small_cwsp (A, AD, Y);
 
     input  A;
-    input  EN;
+    input  AD;
     output Y;
 
-    notif1 (Y, A, EN);
+    reg    state;
+
+    always @(A or AD)
+        if (A === AD)
+            state = !A;
+
+    buf    (Y, state);
 
 endmodule
 """
@@ -39,12 +45,12 @@ def grid() -> config.Grid:
     return dataclasses.replace(config.load_grid(), specify_slew=1, specify_load=2)
 
 
-def cell(text: str = TRISTATE):
-    return read(text).one("cell", "small_tinv")
+def cell(text: str = HELD):
+    return read(text).one("cell", "small_cwsp")
 
 
-def timings(text: str = TRISTATE) -> dict:
-    return {timing.attributes["timing_type"]: timing for timing in cell(text).one("pin", "Y").all("timing")}
+def timings(text: str = HELD) -> dict:
+    return {timing.attributes["related_pin"]: timing for timing in cell(text).one("pin", "Y").all("timing")}
 
 
 # ----------------------------------------------------------------------------
@@ -53,54 +59,57 @@ def timings(text: str = TRISTATE) -> dict:
 
 def test_delay_at_the_specify_point():
     found = timings()
-    assert delay(found["three_state_enable"], "cell_rise", 1, 2) == 0.031
-    assert delay(found["three_state_enable"], "cell_fall", 0, 1) == 0.202
-    assert delay(found["three_state_disable"], "cell_rise", 1, 2) == 0.013
-    assert delay(found["three_state_disable"], "cell_fall", 0, 2) == 0.401
+    assert delay(found["A"], "cell_rise", 1, 2) == 0.031
+    assert delay(found["A"], "cell_fall", 0, 1) == 0.202
+    assert delay(found["AD"], "cell_rise", 1, 2) == 0.033
+    assert delay(found["AD"], "cell_fall", 0, 2) == 0.223
 
 
 @pytest.mark.parametrize("entry", ["0.0", "-0.031"])
 def test_non_positive_delay_raises(entry):
-    found = timings(TRISTATE.replace("0.031", entry))
+    found = timings(HELD.replace("0.031", entry))
     with pytest.raises(VerilogError, match="must be positive"):
-        delay(found["three_state_enable"], "cell_rise", 1, 2)
+        delay(found["A"], "cell_rise", 1, 2)
 
 
-def test_six_delays_in_order(grid):
-    assert paths(cell(), grid) == [EXPECTED]
+def test_negative_unate_arcs_give_rise_then_fall(grid):
+    assert paths(cell(), grid) == EXPECTED
 
 
-@pytest.mark.parametrize("text", [
-    pytest.param(TRISTATE.replace("three_state_disable", "combinational"), id="combinational"),
-    pytest.param(TRISTATE.replace("three_state_disable", "three_state_enable"), id="two enables"),
-    pytest.param(TRISTATE.replace('related_pin : "EN";\n        timing_type : three_state_disable',
-                                  'related_pin : "A";\n        timing_type : three_state_disable'), id="split pair"),
-])
-def test_timing_that_is_no_enable_disable_pair_raises(grid, text):
-    with pytest.raises(VerilogError, match="only positive unate combinational arcs and three-state"):
-        paths(cell(text), grid)
-
-
-def test_buffer_gives_rise_then_fall(grid):
-    buffer = read(BUFFER).one("cell", "small_buf")
+@pytest.mark.parametrize("sense", ["positive_unate", "negative_unate"])
+def test_buffer_gives_rise_then_fall(grid, sense):
+    buffer = read(BUFFER.replace("positive_unate", sense)).one("cell", "small_buf")
     assert paths(buffer, grid) == ["        (A => X) = (0.471, 0.493);"]
 
 
+ONE_ARC = '        related_pin : "AD";\n        timing_sense : negative_unate;\n        timing_type : combinational;'
+
+
 @pytest.mark.parametrize("text", [
-    pytest.param(BUFFER.replace("positive_unate", "negative_unate"), id="negative unate"),
-    pytest.param(BUFFER.replace("        timing_sense : positive_unate;\n", ""), id="no sense"),
-    pytest.param(BUFFER.replace("timing_type : combinational", "timing_type : rising_edge"), id="edge"),
+    pytest.param(HELD.replace("timing_type : combinational", "timing_type : three_state_enable", 1), id="enable"),
+    pytest.param(HELD.replace("timing_type : combinational", "timing_type : three_state_disable", 1), id="disable"),
+    pytest.param(HELD.replace("timing_type : combinational", "timing_type : rising_edge", 1), id="edge"),
+    pytest.param(HELD.replace("negative_unate", "non_unate", 1), id="non unate"),
+    pytest.param(HELD.replace("        timing_sense : negative_unate;\n", "", 1), id="no sense"),
+    pytest.param(HELD.replace(ONE_ARC, ONE_ARC.replace('"AD"', '"A"')), id="two arcs from A"),
 ])
-def test_other_buffer_arcs_raise(grid, text):
-    with pytest.raises(VerilogError, match="only positive unate combinational arcs"):
-        paths(read(text).one("cell", "small_buf"), grid)
+def test_other_arcs_raise(grid, text):
+    with pytest.raises(VerilogError, match="only one unate combinational arc per pin pair"):
+        paths(cell(text), grid)
+
+
+def test_cell_without_arcs_raises(grid):
+    bare = read(BUFFER).one("cell", "small_buf")
+    bare.one("pin", "X").groups.clear()
+    with pytest.raises(VerilogError, match="has no timing arc"):
+        paths(bare, grid)
 
 
 def test_block(grid):
     lines = block(cell(), grid, SOURCE).splitlines()
     assert SOURCE in lines[0] and "do not edit" in lines[0]
     assert "slew index 1 and load index 2" in lines[1]
-    assert lines[2:] == ["    specify", EXPECTED, "    endspecify"]
+    assert lines[2:] == ["    specify", *EXPECTED, "    endspecify"]
 
 
 # ----------------------------------------------------------------------------
@@ -123,7 +132,7 @@ def test_model_twice_gives_the_same_text(grid):
 
 def test_new_block_replaces_the_old(grid):
     old = model(HAND, block(cell(), grid, SOURCE))
-    generated = block(cell(TRISTATE.replace("0.031", "0.035")), grid, SOURCE)
+    generated = block(cell(HELD.replace("0.031", "0.035")), grid, SOURCE)
     new = model(old, generated)
     assert new == model(HAND, generated)
     assert "0.035" in new and "0.031" not in new

@@ -26,8 +26,6 @@ class Grid:
     loads: tuple[float, ...]
     quick_slew: int
     quick_load: int
-    held_share: float
-    released_pct: float
     specify_corner: str
     specify_slew: int
     specify_load: int
@@ -102,8 +100,6 @@ def load_grid(path: Path = GRIDS) -> Grid:
             loads=loads,
             quick_slew=quick_slew,
             quick_load=quick_load,
-            held_share=_number(data["disable"]["held_share"], "disable.held_share", 0, 1),
-            released_pct=_number(data["disable"]["released_pct"], "disable.released_pct", 0, 100),
             specify_corner=str(specify["corner"]),
             specify_slew=_index(specify["slew_index"], slews, "specify.slew_index"),
             specify_load=_index(specify["load_index"], loads, "specify.load_index"),

@@ -7,12 +7,16 @@ import numpy as np
 from imsep.characterise import measure
 from imsep.characterise.config import Corner, Grid
 from imsep.characterise.decks import EDGE, RELEASE, Bench, Point
-from imsep.characterise.liberty import Cell, Pin, Power, Table, Timing
-from imsep.characterise.runner import Wave
+from imsep.characterise.liberty import Cell, Pin, Power, Statetable, Table, Timing
+from imsep.characterise.runner import RunError, Wave
 
 INPUTS  = ("A", "AD")
 OUTPUT  = "Y"
 EDGES   = ("rise", "fall")
+STATE   = "IQ"
+
+# Y = !A while A and AD agree, and keeps its value while they differ
+STATETABLE = Statetable("A AD", STATE, ("L L : - : H", "H H : - : L", "L H : - : N", "H L : - : N"))
 
 # Largest current that the source on Y may still draw at the end of a float
 # run. With A and AD apart only leakage and the charging of the middle nodes
@@ -43,20 +47,18 @@ def benches(cell: str, grid: Grid) -> list[Bench]:
     enable: A and AD end equal, the output starts at the other rail. The
     inputs walk there from both low, as the output then holds high and the
     inner nodes carry the charge that this history leaves.
-    disable: the output is driven, one input moves so that A and AD differ.
-    toggle: the same move at a light load, for the input's own energy.
-    float: the output driven by a source while A and AD differ.
+    toggle: one input moves so that A and AD differ, at a light load, for
+    the input's own energy.
+    float: the output driven by a source while A and AD differ, which must
+    draw no drive current, as Y then holds its state.
     """
     table = tuple(Point(slew, load) for slew in grid.slews for load in grid.loads)
     light = tuple(Point(slew, grid.loads[grid.quick_load]) for slew in grid.slews)
     found = []
     for pin in INPUTS:
         for edge in EDGES:
-            driven = 1 - level(edge)
             found.append(Bench(f"{pin}_enable_{edge}", cell, {pin: level(edge), other(pin): 1 - level(edge)},
                                pin, OUTPUT, table, pull=1 - level(edge), start={"A": 0, "AD": 0}))
-            found.append(Bench(f"{pin}_disable_{edge}", cell, {pin: driven, other(pin): driven},
-                               pin, OUTPUT, light, hold=grid.held_share))
             start = 1 - level(edge)
             found.append(Bench(f"{pin}_toggle_{edge}", cell, {pin: start, other(pin): start}, pin, OUTPUT, light))
     for state in ((0, 1), (1, 0)):
@@ -67,10 +69,11 @@ def benches(cell: str, grid: Grid) -> list[Bench]:
     return found
 
 
+# With A and AD apart Y is left to its DC operating point, where its
+# leakage balances, because a held Y drifts there long before a leakage
+# figure matters (0.15 pF and a few nA give volts in about 100 us)
 def leakage_states() -> list[dict]:
-    states = [{"A": 0, "AD": 0}, {"A": 1, "AD": 1}]
-    states += [{"A": a, "AD": 1 - a, OUTPUT: held} for a in (0, 1) for held in (0, 1)]
-    return states
+    return [{"A": 0, "AD": 0}, {"A": 1, "AD": 1}, {"A": 0, "AD": 1}, {"A": 1, "AD": 0}]
 
 
 # ----------------------------------------------------------------------------
@@ -100,21 +103,14 @@ def enabled(bench: Bench, point: Point, wave: Wave, corner: Corner, grid: Grid) 
             "energy": energy}
 
 
-def disabled(bench: Bench, wave: Wave, corner: Corner, grid: Grid) -> dict:
-    """From the input's threshold to the release of the held output, and the current's fall time."""
-    source, current = wave[f"v({bench.moving.lower()})"], wave["i(vhold)"]
-    start = measure.crossing(wave.time, source, corner.vdd * grid.delay_pct / 100, moved(bench))
-    return {"delay": measure.released(wave.time, current, grid.released_pct, after=EDGE) - start,
-            "slew": measure.release_slew(wave.time, current, grid.slew_lower_pct, grid.slew_upper_pct, after=EDGE)}
-
-
-def floated(wave: Wave, corner: Corner) -> float:
-    """Capacitance of Y with A and AD apart; raises unless Y floats at the end."""
+def floated(wave: Wave) -> float:
+    """Current that a source moving Y still draws at the end, with A and AD
+    apart; raises unless Y is left to hold its state."""
     standing = wave[f"i(v{OUTPUT.lower()})"][-1]
     if not abs(standing) <= FLOAT_CURRENT:
         raise CwspError(f"{OUTPUT} still draws {standing:.3g} A at the end, more than "
-                        f"{FLOAT_CURRENT:g} A, so it is driven and does not float")
-    return measure.capacitance(charge(wave, OUTPUT), corner.vdd)
+                        f"{FLOAT_CURRENT:g} A, so it is driven and does not hold its state")
+    return float(abs(standing))
 
 
 def toggled(bench: Bench, wave: Wave, corner: Corner) -> float:
@@ -136,15 +132,19 @@ def model(cell: str, area: float, runs: dict, leakage: list, corner: Corner, gri
     slew_at, load_at = grid.quick_slew, grid.quick_load
 
     def each(name, figure):
-        bench, waves = runs[name]
         try:
+            if name not in runs:
+                raise CwspError("no run")
+            bench, waves = runs[name]
+            if len(waves) != len(bench.points):
+                raise CwspError(f"{len(waves)} waves for {len(bench.points)} points")
             return [figure(bench, point, wave) for point, wave in zip(bench.points, waves)]
-        except (measure.MeasureError, CwspError, KeyError) as error:
+        except (measure.MeasureError, RunError, CwspError, KeyError) as error:
             raise CwspError(f"{cell} at {corner.name}, {name}: {error}") from error
 
     enables = {(pin, edge): each(f"{pin}_enable_{edge}", lambda b, p, w: enabled(b, p, w, corner, grid))
                for pin in INPUTS for edge in EDGES}
-    output_pin = Pin(OUTPUT, "output", (), function="!A", three_state="A^AD")
+    output_pin = Pin(OUTPUT, "output", None, state_function=STATE)
     pins = []
     for pin in INPUTS:
         timing = {}
@@ -152,37 +152,33 @@ def model(cell: str, area: float, runs: dict, leakage: list, corner: Corner, gri
             figures = enables[pin, edge]
             timing[f"cell_{edge}"] = Table(np.array([f["delay"] for f in figures]).reshape(shape))
             timing[f"{edge}_transition"] = Table(np.array([f["slew"] for f in figures]).reshape(shape))
-        output_pin.timings.append(Timing(pin, "three_state_enable", "non_unate",
+        output_pin.timings.append(Timing(pin, "combinational", "negative_unate",
                                          {key: timing[key] for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}))
         output_pin.powers.append(Power(pin, *(Table(np.array([f["energy"] for f in enables[pin, edge]]).reshape(shape))
                                               for edge in EDGES)))
-        releases = {edge: each(f"{pin}_disable_{edge}", lambda b, p, w: disabled(b, w, corner, grid)) for edge in EDGES}
-        output_pin.timings.append(Timing(pin, "three_state_disable", "non_unate", {
-            f"{form.format(edge)}": Table(np.array([f[kind] for f in releases[edge]]), loads=False)
-            for edge in EDGES for form, kind in (("cell_{}", "delay"), ("{}_transition", "slew"))}))
 
-        # Pin capacitance from the enabling and the disabling move of each edge
+        # Pin capacitance from the move that joins A and AD and the move that parts them
         toggles = {edge: each(f"{pin}_toggle_{edge}", lambda b, p, w: (toggled(b, w, corner), charge(w, b.moving)))
                    for edge in EDGES}
         caps = {}
         for edge in EDGES:
-            enabling = each(f"{pin}_enable_{'fall' if edge == 'rise' else 'rise'}",
-                            lambda b, p, w: measure.capacitance(charge(w, b.moving), corner.vdd))
-            disabling = measure.capacitance(toggles[edge][slew_at][1], corner.vdd)
-            caps[edge] = (enabling[slew_at * len(grid.loads) + load_at] + disabling) / 2
+            joining = each(f"{pin}_enable_{'fall' if edge == 'rise' else 'rise'}",
+                           lambda b, p, w: measure.capacitance(charge(w, b.moving), corner.vdd))
+            parting = measure.capacitance(toggles[edge][slew_at][1], corner.vdd)
+            caps[edge] = (joining[slew_at * len(grid.loads) + load_at] + parting) / 2
         power = Power(None, *(Table(np.array([energy for energy, _ in toggles[edge]]), loads=False) for edge in EDGES))
         pins.append(Pin(pin, "input", ((caps["rise"] + caps["fall"]) / 2, caps["rise"], caps["fall"]), powers=[power]))
 
-    # Output capacitance with the driver off
-    floating = {edge: [each(f"float_{state}_{edge}", lambda b, p, w: floated(w, corner))[0]
-                       for state in ("01", "10")] for edge in EDGES}
-    rise, fall = (sum(floating[edge]) / 2 for edge in EDGES)
-    output_pin.capacitance = ((rise + fall) / 2, rise, fall)
+    # Y holds with A and AD apart; its own load is in the tables, as for a
+    # driven output, so it carries no capacitance
+    for state in ("01", "10"):
+        for edge in EDGES:
+            each(f"float_{state}_{edge}", lambda b, p, w: floated(w))
     pins.append(output_pin)
 
     states = leakage_states()
     if len(leakage) != len(states):
         raise CwspError(f"{cell} at {corner.name}: {len(leakage)} leakage states, expected {len(states)}")
     watts = [sum(powers.values()) for powers in leakage]
-    when = [("!A&!AD", watts[0]), ("A&AD", watts[1]), ("!A&AD", (watts[2] + watts[3]) / 2), ("A&!AD", (watts[4] + watts[5]) / 2)]
-    return Cell(cell, area, when, pins)
+    when = list(zip(("!A&!AD", "A&AD", "!A&AD", "A&!AD"), watts))
+    return Cell(cell, area, when, pins, STATETABLE)

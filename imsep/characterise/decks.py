@@ -37,9 +37,7 @@ class Bench:
 
     start gives input levels at the operating point, from which the inputs
     walk to their levels first. pull forces the output to a level until the
-    release, for an output that floats before the edge. hold keeps the
-    output at a share of the supply by a source, whose current is then the
-    driver's.
+    release, for an output that floats before the edge.
     """
 
     name: str
@@ -49,7 +47,6 @@ class Bench:
     output: str | None
     points: tuple
     pull: int | None = None
-    hold: float | None = None
     start: dict | None = None
 
 
@@ -110,8 +107,7 @@ def stop(point: Point, grid: Grid) -> float:
 def columns(bench: Bench, ports: list[str]) -> list[str]:
     signals = [port for port in ports if port.upper() not in ("VDD", "VSS")]
     sources = [f"i(v{node(port)})" for port in ports if port.upper() == "VDD" or port in bench.levels]
-    held = ["i(vhold)"] if bench.hold is not None else []
-    return ["time", *(f"v({node(port)})" for port in signals), *sources, *held]
+    return ["time", *(f"v({node(port)})" for port in signals), *sources]
 
 
 def transient(bench: Bench, corner: Corner, grid: Grid, folder: Path = EXTRACTED) -> str:
@@ -121,10 +117,8 @@ def transient(bench: Bench, corner: Corner, grid: Grid, folder: Path = EXTRACTED
     missing = [pin for pin in [*bench.levels, bench.output] if pin is not None and pin not in ports]
     if missing:
         raise DeckError(f"{bench.name}: {bench.cell} has no port {' '.join(missing)}")
-    if bench.pull is not None and bench.hold is not None:
-        raise DeckError(f"{bench.name}: an output is either pulled or held, not both")
-    if bench.output is None and (bench.pull is not None or bench.hold is not None):
-        raise DeckError(f"{bench.name}: only a loaded output can be pulled or held")
+    if bench.output is None and bench.pull is not None:
+        raise DeckError(f"{bench.name}: only a loaded output can be pulled")
     vdd = corner.vdd
     lines = [f"* {bench.cell} at {corner.name}: {bench.name}", *models(corner), f".option {OPTIONS}",
              f".include {path}", ".param slew=1e-10 load=1e-15",
@@ -146,7 +140,7 @@ def transient(bench: Bench, corner: Corner, grid: Grid, folder: Path = EXTRACTED
             points += [f"{EDGE:g} {volts:g}", f"{edge_end} {vdd - volts:g}"]
         lines.append(f"v{node(pin)} {node(pin)} 0 " + (f"pwl({' '.join(points)})" if len(points) > 1 else f"{first:g}"))
 
-    # Output load, pull or hold
+    # Output load and pull
     out = node(bench.output or "")
     if bench.output is not None:
         lines.append(f"cload {out} 0 {{load}}")
@@ -154,8 +148,6 @@ def transient(bench: Bench, corner: Corner, grid: Grid, folder: Path = EXTRACTED
         lines += [f"vpull pull 0 pwl(0 0 {PULL:g} 0 {PULL + RELEASE[1] - RELEASE[0]:g} {PULL_S:g} "
                   f"{RELEASE[0]:g} {PULL_S:g} {RELEASE[1]:g} 0)",
                   f"bpull {out} 0 i=v(pull)*(v({out})-{vdd * bench.pull:g})"]
-    if bench.hold is not None:
-        lines.append(f"vhold {out} 0 {vdd * bench.hold:g}")
 
     names = columns(bench, ports)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
@@ -174,7 +166,7 @@ def transient(bench: Bench, corner: Corner, grid: Grid, folder: Path = EXTRACTED
 # ----------------------------------------------------------------------------
 
 def leakage(cell: str, states: list[dict], corner: Corner, folder: Path = EXTRACTED) -> str:
-    """One instance per state, each with sources of its own. A state may hold an output by a source."""
+    """One instance per state, each with sources of its own. A pin that a state leaves out is not driven."""
     path, ports = netlist(cell, folder)
     power = supplies(ports, corner.vdd)
     lines = [f"* {cell} at {corner.name}: leakage", *models(corner), f".option {OPTIONS}", f".include {path}"]

@@ -45,9 +45,19 @@ class Pin:
     direction: str
     capacitance: tuple | None
     function: str | None = None
-    three_state: str | None = None
+    state_function: str | None = None
     timings: list = field(default_factory=list)
     powers: list = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class Statetable:
+    """Next state of the internal nodes by input levels: rows of
+    "inputs : current : next" in Liberty's L, H, -, N notation."""
+
+    inputs: str
+    nodes: str
+    rows: tuple
 
 
 @dataclass
@@ -56,6 +66,7 @@ class Cell:
     area: float
     leakage: list
     pins: list
+    statetable: Statetable | None = None
 
 
 # ----------------------------------------------------------------------------
@@ -181,9 +192,12 @@ def pin(found: Pin, grid: Grid) -> list[str]:
     if found.direction == "input":
         lines.append(f"      max_transition : {grid.slews[-1] / 1e-9:g};")
     else:
-        lines.append(f'      function : "{found.function}";')
-        if found.three_state:
-            lines.append(f'      three_state : "{found.three_state}";')
+        if (found.function is None) == (found.state_function is None):
+            raise LibertyError(f"output {found.name} needs exactly one of function and state_function")
+        if found.function is not None:
+            lines.append(f'      function : "{found.function}";')
+        else:
+            lines.append(f'      state_function : "{found.state_function}";')
         lines.append(f"      max_capacitance : {grid.loads[-1] / 1e-12:g};")
     for timing in found.timings:
         lines += ["      timing () {", f'        related_pin : "{timing.related}";',
@@ -201,6 +215,25 @@ def pin(found: Pin, grid: Grid) -> list[str]:
     return lines + ["    }"]
 
 
+def statetable(found: Cell) -> list[str]:
+    table = found.statetable
+    inputs, nodes = table.inputs.split(), table.nodes.split()
+    if not inputs or not nodes or not table.rows:
+        raise LibertyError(f"{found.name}: a statetable needs inputs, nodes and rows")
+    pins = {each.name for each in found.pins if each.direction == "input"}
+    for name in inputs:
+        if name not in pins:
+            raise LibertyError(f"{found.name}: statetable input {name} is no input pin of the cell")
+    for row in table.rows:
+        counts = [len(part.split()) for part in row.split(":")]
+        if counts != [len(inputs), len(nodes), len(nodes)]:
+            raise LibertyError(f"{found.name}: statetable row {row!r} does not give {len(inputs)} inputs, "
+                               f"{len(nodes)} nodes and their next state")
+    return [f'    statetable ("{table.inputs}", "{table.nodes}") {{',
+            "      table : \"" + ", \\\n               ".join(table.rows) + "\";",
+            "    }"]
+
+
 def cell(found: Cell, grid: Grid) -> list[str]:
     if not found.leakage:
         raise LibertyError(f"{found.name} has no leakage state")
@@ -211,6 +244,8 @@ def cell(found: Cell, grid: Grid) -> list[str]:
              f"    cell_leakage_power : {mean / 1e-12:.6g};"]
     for when, watts in found.leakage:
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {watts / 1e-12:.6g};", "    }"]
+    if found.statetable is not None:
+        lines += statetable(found)
     for each in found.pins:
         lines += pin(each, grid)
     return lines + ["  }"]

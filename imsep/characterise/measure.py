@@ -80,7 +80,7 @@ def settled(time, values, target: float, vdd: float, share: float = 0.02) -> Non
 
 
 # ----------------------------------------------------------------------------
-# Charge, energy and release
+# Charge and capacitance
 # ----------------------------------------------------------------------------
 
 def delivered(time, current, start: float = -math.inf) -> float:
@@ -103,24 +103,3 @@ def capacitance(charge: float, swing: float) -> float:
     if swing <= 0:
         raise MeasureError(f"a swing of {swing:.4g} V gives no capacitance")
     return abs(charge) / swing
-
-
-def released(time, current, share_pct: float, after: float) -> float:
-    """Last time the current's magnitude falls through share_pct of its value at the start."""
-    time, current = _checked(time, current)
-    if not 0 < share_pct < 100:
-        raise MeasureError(f"a release share of {share_pct}% lies outside 0 to 100")
-    held = abs(current[0])
-    if held == 0:
-        raise MeasureError("the driver carries no current before its input moves")
-    if abs(current[-1]) > held * share_pct / 100:
-        raise MeasureError(f"the driver still carries {100 * abs(current[-1]) / held:.3g}% of its current at the end")
-    return crossing(time, np.abs(current), held * share_pct / 100, "fall", last=True, after=after)
-
-
-def release_slew(time, current, lower_pct: float, upper_pct: float, after: float) -> float:
-    """Time the driver's current takes to fall from upper_pct to lower_pct of its value at the start."""
-    if not 0 < lower_pct < upper_pct < 100:
-        raise MeasureError(f"release thresholds {lower_pct}% and {upper_pct}% are not in order inside 0 to 100")
-    return released(time, current, lower_pct, after) - released(time, current, upper_pct, after)
-

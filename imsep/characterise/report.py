@@ -71,32 +71,27 @@ def _energy(pin: Group, related: str | None, slew: float, load: float | None) ->
     return sum(lookup(found[0].one(kind), slew, load) for kind in ("rise_power", "fall_power"))
 
 
-def shape(cell: Group) -> tuple[tuple, str, str]:
-    """Input pins, the output pin and the kind of its arcs."""
+def shape(cell: Group) -> tuple[tuple, str]:
+    """Input pins and the output pin."""
     outputs = [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "output"]
     if len(outputs) != 1:
         raise ReportError(f"{cell.names[0]} has {len(outputs)} output pins, expected one")
     inputs = tuple(pin.names[0] for pin in cell.all("pin") if pin.attributes.get("direction") == "input")
-    kind = "three_state_enable" if "three_state" in outputs[0].attributes else "combinational"
-    return inputs, outputs[0].names[0], kind
+    return inputs, outputs[0].names[0]
 
 
-def figures(cell: Group, inputs: tuple, output: str, kind: str, slew: float, load: float) -> dict:
+def figures(cell: Group, inputs: tuple, output: str, slew: float, load: float) -> dict:
     """Times in ps, capacitance in fF, energy in fJ and leakage in pW; from ns, pF and pJ tables."""
     out = cell.one("pin", output)
     found = {"arcs": {}, "caps": {}, "energy": {}, "leakage": {}}
     for pin in inputs:
-        timing = _timing(out, pin, kind)
+        timing = _timing(out, pin, "combinational")
         found["arcs"][pin] = {name: 1e3 * lookup(timing.one(name), slew, load)
                               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
         found["caps"][pin] = 1e3 * float(cell.one("pin", pin).attributes["capacitance"])
         found["energy"][f"{output} from {pin}"] = 1e3 * _energy(out, pin, slew, load)
         if cell.one("pin", pin).all("internal_power"):
             found["energy"][pin] = 1e3 * _energy(cell.one("pin", pin), None, slew, None)
-    if "three_state" in out.attributes:
-        found["caps"][output] = 1e3 * float(out.attributes["capacitance"])
-        found["release"] = {pin: {name: 1e3 * lookup(_timing(out, pin, "three_state_disable").one(name), slew)
-                                  for name in ("cell_rise", "cell_fall")} for pin in inputs}
     for group in cell.all("leakage_power"):
         found["leakage"][group.attributes["when"]] = float(group.attributes["value"])
     return found
@@ -113,7 +108,7 @@ def _row(values) -> str:
 def write() -> str:
     grid, corners = config.load_grid(), config.load_corners()
     slew, load = grid.slews[grid.specify_slew] / 1e-9, grid.loads[grid.specify_load] / 1e-12
-    runs, rows = [], {"arcs": [], "caps": [], "energy": [], "leakage": [], "release": []}
+    runs, rows = [], {"arcs": [], "caps": [], "energy": [], "leakage": []}
     for name in ("tt", "ss"):
         corner = corners[name]
         record = LIB / f"{name}.run.json"
@@ -126,16 +121,14 @@ def write() -> str:
         kit = read((kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT[name]).read_text())
         cells = [(cell, shape(group), group) for cell in run["cells"] for group in [own.one("cell", cell)]]
         cells += [(cell, shape(group), group) for cell in KIT_CELLS for group in [kit.one("cell", cell)]]
-        for cell, (inputs, output, kind), group in cells:
-            found = figures(group, inputs, output, kind, slew, load)
+        for cell, (inputs, output), group in cells:
+            found = figures(group, inputs, output, slew, load)
             for pin, arc in found["arcs"].items():
                 rows["arcs"].append(_row([cell, name, f"{pin} to {output}"] + [f"{arc[key]:.1f}" for key in
                                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]))
             rows["caps"].append(_row([cell, name, f"{float(group.attributes['area']):.2f}", ", ".join(f"{pin} {value:.2f}" for pin, value in found["caps"].items())]))
             rows["energy"].append(_row([cell, name, ", ".join(f"{key} {value:.2f}" for key, value in found["energy"].items())]))
             rows["leakage"].append(_row([cell, name, ", ".join(f"{when} {watts:.1f}" for when, watts in found["leakage"].items())]))
-            for pin, release in found.get("release", {}).items():
-                rows["release"].append(_row([cell, name, f"{pin} to Y", f"{release['cell_rise']:.1f}", f"{release['cell_fall']:.1f}"]))
     text = [
         "# Characterisation beside the kit's own cells",
         "",
@@ -144,9 +137,10 @@ def write() -> str:
         "",
         f"Every figure is read at an input slew of {slew * 1e3:g} ps and a load of {load * 1e3:g} fF, the point of the",
         "Verilog specify delays. The kit's figures are interpolated on straight lines between the points of",
-        "its tables. The CWSP arcs are three-state enable arcs: the output starts at the other rail and is",
-        "driven once A and AD agree. The kit's sg13g2_dlygate4sd3_1 stands beside imsep_dly_1, and its",
-        "inverters beside the CWSP cells. Delays are taken at 50% and slews from 20% to 80% of the swing.",
+        "its tables. A CWSP output follows !A while A and AD agree and keeps its value while they differ.",
+        "Its arcs are negative-unate combinational arcs, each measured with the output starting at the other",
+        "rail and driven once A and AD agree. The kit's sg13g2_dlygate4sd3_1 stands beside imsep_dly_1, and",
+        "its inverters beside the CWSP cells. Delays are taken at 50% and slews from 20% to 80% of the swing.",
         "",
         "## 1. Runs",
         "",
@@ -162,16 +156,10 @@ def write() -> str:
         _row(["Cell", "Corner", "Arc", "Rise delay", "Fall delay", "Rise slew", "Fall slew"]),
         _row(["---"] * 7), *rows["arcs"],
         "",
-        "The release of each CWSP output, from the input's midpoint until the driver carries under",
-        f"{grid.released_pct:g}% of its current into an output held at half the supply, is given in ps in the following table.",
-        "",
-        _row(["Cell", "Corner", "Arc", "0 to Z", "1 to Z"]),
-        _row(["---"] * 5), *rows["release"],
-        "",
         "## 3. Capacitance, energy and leakage",
         "",
-        "Areas and pin capacitances in fF are given in the following table. The CWSP output's capacitance is",
-        "taken with its driver off.",
+        "Areas and input pin capacitances in fF are given in the following table. No output carries a",
+        "capacitance, as its own load is in its delay tables.",
         "",
         _row(["Cell", "Corner", "Area (um2)", "Pin capacitance"]),
         _row(["---"] * 4), *rows["caps"],
@@ -182,8 +170,8 @@ def write() -> str:
         _row(["Cell", "Corner", "Rise plus fall energy"]),
         _row(["---"] * 3), *rows["energy"],
         "",
-        "Leakage in pW by state is given in the following table. A CWSP state with A and AD apart is the mean of Y held",
-        "low and high.",
+        "Leakage in pW by state is given in the following table. A CWSP state with A and AD apart is taken",
+        "with Y floating at its DC operating point, to which a held Y drifts by leakage.",
         "",
         _row(["Cell", "Corner", "Leakage by state"]),
         _row(["---"] * 3), *rows["leakage"],

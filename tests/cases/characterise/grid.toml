@@ -12,10 +12,6 @@ load_pf = [0.001, 0.01, 0.1]
 slew_index = 0
 load_index = 2
 
-[disable]
-held_share   = 0.5
-released_pct = 10
-
 [specify]
 corner     = "tt"
 slew_index = 2

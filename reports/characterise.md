@@ -5,9 +5,10 @@ builds and from the kit's own Liberty files. Do not edit it.
 
 Every figure is read at an input slew of 50 ps and a load of 8 fF, the point of the
 Verilog specify delays. The kit's figures are interpolated on straight lines between the points of
-its tables. The CWSP arcs are three-state enable arcs: the output starts at the other rail and is
-driven once A and AD agree. The kit's sg13g2_dlygate4sd3_1 stands beside imsep_dly_1, and its
-inverters beside the CWSP cells. Delays are taken at 50% and slews from 20% to 80% of the swing.
+its tables. A CWSP output follows !A while A and AD agree and keeps its value while they differ.
+Its arcs are negative-unate combinational arcs, each measured with the output starting at the other
+rail and driven once A and AD agree. The kit's sg13g2_dlygate4sd3_1 stands beside imsep_dly_1, and
+its inverters beside the CWSP cells. Delays are taken at 50% and slews from 20% to 80% of the swing.
 
 ## 1. Runs
 
@@ -15,8 +16,8 @@ The Liberty files come from the runs in the following table.
 
 | Corner | Cells | ngspice runs | Wall time (s) | Workers | Commit | Date |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3 | 341 | 18.5 | 8 | 4c1a62f | 2026-12-22 22:35:49 UTC |
-| ss | 3 | 341 | 18.5 | 8 | 4c1a62f | 2026-12-22 22:36:08 UTC |
+| tt | 3 | 301 | 28.6 | 8 | c110ef9, uncommitted changes | 2026-12-23 09:13:22 UTC |
+| ss | 3 | 301 | 26.8 | 8 | c110ef9, uncommitted changes | 2026-12-23 09:13:49 UTC |
 
 ## 2. Delay and slew
 
@@ -41,35 +42,21 @@ Delays and slews in ps are given in the following table.
 | sg13g2_inv_2 | ss | A to Y | 50.5 | 48.2 | 40.7 | 34.1 |
 | sg13g2_dlygate4sd3_1 | ss | A to X | 595.7 | 626.0 | 87.1 | 84.8 |
 
-The release of each CWSP output, from the input's midpoint until the driver carries under
-10% of its current into an output held at half the supply, is given in ps in the following table.
-
-| Cell | Corner | Arc | 0 to Z | 1 to Z |
-| --- | --- | --- | --- | --- |
-| imsep_cwsp_1 | tt | A to Y | 22.8 | 10.4 |
-| imsep_cwsp_1 | tt | AD to Y | 15.9 | 12.0 |
-| imsep_cwsp_2 | tt | A to Y | 23.6 | 10.2 |
-| imsep_cwsp_2 | tt | AD to Y | 16.5 | 11.0 |
-| imsep_cwsp_1 | ss | A to Y | 43.5 | 19.6 |
-| imsep_cwsp_1 | ss | AD to Y | 42.7 | 45.0 |
-| imsep_cwsp_2 | ss | A to Y | 44.1 | 19.1 |
-| imsep_cwsp_2 | ss | AD to Y | 42.3 | 46.2 |
-
 ## 3. Capacitance, energy and leakage
 
-Areas and pin capacitances in fF are given in the following table. The CWSP output's capacitance is
-taken with its driver off.
+Areas and input pin capacitances in fF are given in the following table. No output carries a
+capacitance, as its own load is in its delay tables.
 
 | Cell | Corner | Area (um2) | Pin capacitance |
 | --- | --- | --- | --- |
-| imsep_cwsp_1 | tt | 48.99 | A 15.01, AD 14.94, Y 84.46 |
-| imsep_cwsp_2 | tt | 85.28 | A 29.96, AD 29.80, Y 147.87 |
+| imsep_cwsp_1 | tt | 48.99 | A 15.01, AD 14.94 |
+| imsep_cwsp_2 | tt | 85.28 | A 29.96, AD 29.80 |
 | imsep_dly_1 | tt | 21.77 | A 9.94 |
 | sg13g2_inv_1 | tt | 5.44 | A 2.87 |
 | sg13g2_inv_2 | tt | 7.26 | A 5.67 |
 | sg13g2_dlygate4sd3_1 | tt | 16.33 | A 1.50 |
-| imsep_cwsp_1 | ss | 48.99 | A 14.31, AD 14.39, Y 80.21 |
-| imsep_cwsp_2 | ss | 85.28 | A 28.55, AD 28.68, Y 140.66 |
+| imsep_cwsp_1 | ss | 48.99 | A 14.31, AD 14.39 |
+| imsep_cwsp_2 | ss | 85.28 | A 28.55, AD 28.68 |
 | imsep_dly_1 | ss | 21.77 | A 9.33 |
 | sg13g2_inv_1 | ss | 5.44 | A 2.70 |
 | sg13g2_inv_2 | ss | 7.26 | A 5.34 |
@@ -93,19 +80,19 @@ by the pin that switches it, and an input's own energy is that of a move which l
 | sg13g2_inv_2 | ss | Y from A 4.35 |
 | sg13g2_dlygate4sd3_1 | ss | X from A 32.57 |
 
-Leakage in pW by state is given in the following table. A CWSP state with A and AD apart is the mean of Y held
-low and high.
+Leakage in pW by state is given in the following table. A CWSP state with A and AD apart is taken
+with Y floating at its DC operating point, to which a held Y drifts by leakage.
 
 | Cell | Corner | Leakage by state |
 | --- | --- | --- |
-| imsep_cwsp_1 | tt | !A&!AD 2220.7, A&AD 738.1, !A&AD 1592.3, A&!AD 1563.0 |
-| imsep_cwsp_2 | tt | !A&!AD 3806.1, A&AD 1355.3, !A&AD 2806.5, A&!AD 2747.8 |
+| imsep_cwsp_1 | tt | !A&!AD 2220.7, A&AD 738.1, !A&AD 333.5, A&!AD 331.7 |
+| imsep_cwsp_2 | tt | !A&!AD 3806.1, A&AD 1355.3, !A&AD 655.3, A&!AD 652.4 |
 | imsep_dly_1 | tt | !A 490.7, A 443.9 |
 | sg13g2_inv_1 | tt | A&!Y 82.5, !A&Y 43.5 |
 | sg13g2_inv_2 | tt | A&!Y 164.8, !A&Y 87.1 |
 | sg13g2_dlygate4sd3_1 | tt | !A&!X 409.8, A&X 389.9 |
-| imsep_cwsp_1 | ss | !A&!AD 700.4, A&AD 1870.8, !A&AD 2314.5, A&!AD 2880.9 |
-| imsep_cwsp_2 | ss | !A&!AD 1256.5, A&AD 3708.0, !A&AD 4540.0, A&!AD 5672.8 |
+| imsep_cwsp_1 | ss | !A&!AD 700.4, A&AD 1870.8, !A&AD 970.3, A&!AD 1038.2 |
+| imsep_cwsp_2 | ss | !A&!AD 1256.5, A&AD 3708.0, !A&AD 1852.4, A&!AD 1986.5 |
 | imsep_dly_1 | ss | !A 2201.3, A 1733.7 |
 | sg13g2_inv_1 | ss | A&!Y 477.8, !A&Y 135.3 |
 | sg13g2_inv_2 | ss | A&!Y 955.4, !A&Y 270.3 |
