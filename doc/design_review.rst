@@ -6,8 +6,8 @@ probe or a run, is kept in one table below. Rows R1 to R10 are the findings of
 the plan's first review, S1 and S2 those of its second review, and T1 to T5
 those of the review of the changes after the first cells (the plan's *Design
 review*, Sections 1 to 3). Rows H1 and on were found later in the project,
-and rows U2 to U6 are findings of the *Design review*, Section 4, on the
-redraw of ``imsep_rdff_1``.
+and rows U1 to U6 are findings of the *Design review*, Section 4, on the
+redraw of ``imsep_rdff_1`` and the CWSP views.
 
 Severity is set by what the case would break. A case is high where it lets a
 hardened cell or the block pass while a strike can still upset it, or where a
@@ -365,6 +365,24 @@ The cases are listed in the following table.
        shape past the side, and the template is passed to every check.
      - ``test_layout_fault``, ``test_single_fault`` and
        ``test_template_option`` in ``tests/test_deck_structure.py``.
+   * - U1
+     - The ``logic`` items of ``imsep_cwsp_2`` could never pass while the
+       views said that Y floats with A and AD apart. The check pulls Y, and
+       its 148 fF of MOS capacitors held it (1.207 to 0.278 V in 1.8 ns at
+       tt), so at the check's time scale Y holds. The row was listed as a
+       ``tool:`` row, which hid a design miss.
+     - high
+     - The views state the held output: a Liberty ``statetable`` (L L
+       gives H, H H gives L, L H and H L keep the state) with
+       ``state_function`` on Y, negative-unate combinational arcs from A
+       and AD, no disable arcs and no driver-off capacitance, a Verilog
+       model that keeps Y, and leakage with A and AD apart taken at Y's DC
+       operating point, as ``signoff`` measures it. The capacitors stay.
+     - ``logic``, ``liberty`` and ``arcs`` of both CWSP cells at tt and ss,
+       ``cwsp_hold_1``, ``cwsp_hold_2`` and the faults ``wide_glitch_1``
+       and ``wide_glitch_2`` in ``signoff run`` of the ``.ci/run`` that
+       lands commit 2b3ca24 (named in the closing note of the issue). The
+       droop's cause is in ``studies/cwsp_hold/results.md``.
    * - U2
      - Routes on the track grid could not be drawn at the 0.51 um pitch.
        Two gate-contact levels need 0.47 um between their Metal1 against

@@ -16,8 +16,8 @@ The Liberty files come from the runs in the following table.
 
 | Corner | Cells | ngspice runs | Wall time (s) | Workers | Commit | Date |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3 | 301 | 28.6 | 8 | c110ef9, uncommitted changes | 2026-12-23 09:13:22 UTC |
-| ss | 3 | 301 | 26.8 | 8 | c110ef9, uncommitted changes | 2026-12-23 09:13:49 UTC |
+| tt | 3 | 301 | 27.3 | 8 | 2b3ca24 | 2026-12-23 11:39:00 UTC |
+| ss | 3 | 301 | 25.3 | 8 | 2b3ca24 | 2026-12-23 11:39:25 UTC |
 
 ## 2. Delay and slew
 

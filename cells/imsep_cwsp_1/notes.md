@@ -46,7 +46,7 @@ Y is upset in both states, as before. The least critical charge, about 186 fC, i
 
 ## 5. Timing and power views
 
-The Liberty views are characterised by `make lib` from the extracted netlist, as for `imsep_cwsp_2`. The specify block of `imsep_cwsp_1.v` is generated from the tt tables at an input slew of 50 ps and a load of 8 fF. The figures at that point are given in the following table, beside the kit's `sg13g2_inv_1` from the kit's Liberty. They come from `reports/characterise.md`, written by `make report-lib` at commit 4c1a62f on 2026-12-22 at 22:35 UTC.
+The Liberty views are characterised by `make lib` from the extracted netlist, as for `imsep_cwsp_2`, with Y a held output (a `statetable` and `state_function` on Y, and negative-unate combinational arcs from A and AD). The specify block of `imsep_cwsp_1.v` is generated from the tt tables at an input slew of 50 ps and a load of 8 fF. The figures at that point are given in the following table, beside the kit's `sg13g2_inv_1` from the kit's Liberty. They come from `reports/characterise.md`, written from the Liberty of `make lib` at commit 2b3ca24 on 2026-12-23.
 
 | Figure                              | imsep_cwsp_1, tt | imsep_cwsp_1, ss | sg13g2_inv_1, tt | sg13g2_inv_1, ss |
 |-------------------------------------|------------------|------------------|------------------|------------------|
@@ -54,11 +54,10 @@ The Liberty views are characterised by `make lib` from the extracted netlist, as
 | AD to Y delay, rise / fall (ps)     | 100.9 / 93.7     | 142.8 / 136.2    |                  |                  |
 | Slew, rise / fall (ps), AD to Y    | 105.2 / 95.3     | 152.8 / 147.1    | 46.0 / 36.4      | 66.3 / 54.6      |
 | A, AD capacitance (fF)              | 15.01, 14.94     | 14.31, 14.39     | 2.87             | 2.70             |
-| Y capacitance, driver off (fF)      | 84.46            | 80.21            |                  |                  |
 | Y energy from AD, rise plus fall (fJ) | 126.25         | 96.55            | 3.25             | 2.74             |
-| Leakage by state (pW)               | 738 to 2221      | 700 to 2881      | 44 to 82         | 135 to 478       |
+| Leakage by state (pW)               | 332 to 2221      | 700 to 1871      | 44 to 82         | 135 to 478       |
 
-The capacitors cost most of these figures. Before them, at commit 549be73, the A to Y delay was 39.9 / 39.2 ps at tt, Y carried 15.52 fF with its driver off, the energy from AD was 25.64 fJ and the leakage 287 to 434 pW at tt. The element now drives its own 84 fF besides the load. The leakage grew most with Y high, where the NMOS capacitor is inverted, which points to gate current through the capacitors; the runs do not separate it.
+The capacitors cost most of these figures. Before them, at commit 549be73, the A to Y delay was 39.9 / 39.2 ps at tt, Y carried 15.52 fF with its driver off, the energy from AD was 25.64 fJ and the leakage 287 to 434 pW at tt. The element now drives its own 84 fF besides the load (its capacitance with the driver off in the Liberty of commit 4c1a62f, the last that carried it). The leakage grew most with Y high, where the NMOS capacitor is inverted, which points to gate current through the capacitors; the runs do not separate it.
 
 ## 6. Hold through a glitch
 
@@ -72,5 +71,7 @@ The `cwsp_hold` bench drives A from the P* inverter (`sg13g2_inv_4`) and AD from
 The limit is 10% (`cwsp_hold_1`). Before the change the element missed it, with Y held low the worse state. When the glitch ends, the device at Y that AD turns on joins Y to the middle node of the off stack. The outer device gated by A has just charged that node to the other rail, so the two share their charge. Swapping the two devices of each stack would not help, because the middle node would then share with Y during the glitch instead. That is reasoned, not simulated.
 
 The fix adds charge on Y rather than taking it from the middle nodes: an NMOS capacitor on VSS, which holds Y high, and a PMOS capacitor on VDD, which holds Y low (Section 3). A probe (`make probe-hold`, `reports/probe_hold.md`, at commit ee07511) sized them first, with schematic capacitors of L = 1 um on the extracted cell: 2.5 um2 NMOS and 6 um2 PMOS of gate area gave droops of 7.4 / 4.5% at tt and 7.5 / 4.6% at ss (Y high / Y low), against 23.8 / 39.0% at tt and 24.1 / 40.7% at ss without them in the same probe. The drawn capacitors are 3.17 um2 NMOS and 4.09 um2 PMOS, in three fingers of L = 1.1 um. The two share their poly columns, so their areas follow the heights of the two islands. With them, Y held high is the worse state, and the droops meet the limit at both corners.
+
+As for `imsep_cwsp_2`, the figure is set by the overshoot past the held rail. In `studies/cwsp_hold/results.md` (`bash studies/cwsp_hold/run.sh` at commit 2b3ca24, tt) Y held high overshoots VDD by 7.26% while it moves toward ground by 3.41%, and the droop runs from 4.32% at a glitch of 442 ps to 8.60% at 472 ps, against the bench's 462 ps.
 
 The same run plants the fault `wide_glitch_1`, which widens each glitch to 1.10 times the delay of its leading edge, so that A and AD overlap. It raised the worst droop to 23.0% at tt and 24.0% at ss, and `signoff` counts the fault as caught, so the bench still flags a glitch wider than delta with the capacitors in place.

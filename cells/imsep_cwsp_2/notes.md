@@ -48,7 +48,7 @@ Y held high is the weaker state. The least critical charge at ss, 357.4 fC or mo
 
 ## 4. Timing and power views
 
-The Liberty views `lib/imsep_tt_1p20V_25C.lib` and `lib/imsep_ss_1p08V_125C.lib` are characterised by `make lib` from the extracted netlist. Y is a three-state output (function `!A`, three_state `A^AD`) with enable and disable arcs from both A and AD. The specify block of `imsep_cwsp_2.v` is generated from the tt tables at an input slew of 50 ps and a load of 8 fF. The figures at that point are given in the following table, beside the kit's `sg13g2_inv_2` from the kit's Liberty. They come from `reports/characterise.md`, written by `make report-lib` at commit 4c1a62f on 2026-12-22 at 22:35 UTC.
+The Liberty views `lib/imsep_tt_1p20V_25C.lib` and `lib/imsep_ss_1p08V_125C.lib` are characterised by `make lib` from the extracted netlist. Y is a held output: a `statetable` gives Y = !A while A and AD agree and keeps the state while they differ, with `state_function` on Y, and the arcs from A and AD are combinational and negative unate. The Verilog model keeps Y likewise. The specify block of `imsep_cwsp_2.v` is generated from the tt tables at an input slew of 50 ps and a load of 8 fF. The figures at that point are given in the following table, beside the kit's `sg13g2_inv_2` from the kit's Liberty. They come from `reports/characterise.md`, written from the Liberty of `make lib` at commit 2b3ca24 on 2026-12-23.
 
 | Figure                              | imsep_cwsp_2, tt | imsep_cwsp_2, ss | sg13g2_inv_2, tt | sg13g2_inv_2, ss |
 |-------------------------------------|------------------|------------------|------------------|------------------|
@@ -56,11 +56,10 @@ The Liberty views `lib/imsep_tt_1p20V_25C.lib` and `lib/imsep_ss_1p08V_125C.lib`
 | AD to Y delay, rise / fall (ps)     | 88.9 / 82.8      | 124.7 / 118.9    |                  |                  |
 | Slew, rise / fall (ps), AD to Y    | 87.9 / 79.5      | 127.4 / 122.7    | 29.5 / 23.8      | 40.7 / 34.1      |
 | A, AD capacitance (fF)              | 29.96, 29.80     | 28.55, 28.68     | 5.67             | 5.34             |
-| Y capacitance, driver off (fF)      | 147.87           | 140.66           |                  |                  |
 | Y energy from AD, rise plus fall (fJ) | 221.89         | 169.70           | 5.29             | 4.35             |
-| Leakage by state (pW)               | 1355 to 3806     | 1257 to 5673     | 87 to 165        | 270 to 955       |
+| Leakage by state (pW)               | 652 to 3806      | 1257 to 3708     | 87 to 165        | 270 to 955       |
 
-The capacitors cost most of these figures. Before them, at commit 549be73, the element drove like `sg13g2_inv_2` at this load (36.1 / 35.3 ps from A at tt), Y carried 30.61 fF with its driver off, the energy from AD was 50.15 fJ and the leakage 573 to 868 pW at tt. It now drives its own 148 fF besides the load, so it is about 2.4 times slower than `sg13g2_inv_2`, with five times its input capacitance and twelve times its area. The leakage grew most with Y high, where the NMOS capacitor is inverted, which points to gate current through the capacitors; the runs do not separate it. The A pin (about 30 fF) is the load that the assembly's P* driver and `imsep_dly_1` see.
+The capacitors cost most of these figures. Before them, at commit 549be73, the element drove like `sg13g2_inv_2` at this load (36.1 / 35.3 ps from A at tt), Y carried 30.61 fF with its driver off, the energy from AD was 50.15 fJ and the leakage 573 to 868 pW at tt. It now drives its own 148 fF besides the load (its capacitance with the driver off in the Liberty of commit 4c1a62f, the last that carried it), so it is about 2.4 times slower than `sg13g2_inv_2`, with five times its input capacitance and twelve times its area. The leakage grew most with Y high, where the NMOS capacitor is inverted, which points to gate current through the capacitors; the runs do not separate it. The A pin (about 30 fF) is the load that the assembly's P* driver and `imsep_dly_1` see.
 
 ## 5. Hold through a glitch
 
@@ -74,5 +73,7 @@ The `cwsp_hold` bench drives A from the P* inverter (`sg13g2_inv_4`) and AD from
 The limit is 10% (`cwsp_hold_2`). Before the change the element missed it, with Y held low the worse state. When the glitch ends, the device at Y that AD turns on joins Y to the middle node of the off stack. The outer device gated by A has just charged that node to the other rail, so the two share their charge. Swapping the two devices of each stack would not help, because the middle node would then share with Y during the glitch instead. That is reasoned, not simulated.
 
 The fix adds charge on Y rather than taking it from the middle nodes: an NMOS capacitor on VSS, which holds Y high, and a PMOS capacitor on VDD, which holds Y low (Section 2). A probe (`make probe-hold`, `reports/probe_hold.md`, at commit ee07511) sized them first, with schematic capacitors of L = 1 um on the extracted cell: 4 um2 NMOS and 8 um2 PMOS of gate area gave droops of 8.7 / 5.8% at tt and 8.7 / 6.0% at ss (Y high / Y low), against 29.4 / 50.9% at tt and 30.1 / 53.0% at ss without them in the same probe. The drawn capacitors are 5.38 um2 NMOS and 6.94 um2 PMOS, in four fingers of L = 1.4 um. The two share their poly columns, so their areas follow the heights of the two islands. With them, Y held high is the worse state, and the droops meet the limit at both corners.
+
+The droop figure is set by how far the A and AD edges push Y past its rail, not by how far Y sags. `studies/cwsp_hold/results.md` (`bash studies/cwsp_hold/run.sh` at commit 2b3ca24, tt) splits the bench's largest move of Y in its last run. With Y held high, the worse state, Y overshoots VDD by 8.08% through the coupling of the A and AD edges, while it moves toward ground by only 3.46%. Held low, it undershoots ground by 6.44% and rises by 6.01%. The figure is steep in the glitch width: the same decks with the P* pulse moved give 4.84% at a glitch of 464 ps and 9.25% at 495 ps with Y held high, against the bench's glitch of 484 ps, which is the delay of the rising edge through imsep_dly_1 (delta). At that slope, about 0.1% of VDD a picosecond, a glitch some 17 ps wider than delta would reach the limit of 10%, by extrapolation and not by a run.
 
 The same run plants the fault `wide_glitch_2`, which widens each glitch to 1.10 times the delay of its leading edge, so that A and AD overlap. It raised the worst droop to 21.6% at tt and at ss, and `signoff` counts the fault as caught, so the bench still flags a glitch wider than delta with the capacitors in place.
