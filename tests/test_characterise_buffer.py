@@ -5,8 +5,6 @@
 import dataclasses
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +15,9 @@ from imsep.characterise.buffer import BufferError
 from imsep.characterise.decks import EDGE, Point
 from imsep.characterise.runner import Wave
 
+from approx import near
+from opensta import dcalc
+
 CASES = Path(__file__).resolve().parent / "cases" / "buffer"
 GRID  = config.load_grid()
 TT    = config.load_corners()["tt"]
@@ -25,11 +26,6 @@ CELL  = "hand_buffer"
 SHAPE = (len(GRID.slews), len(GRID.loads))
 PS    = 1e-12
 FF    = 1e-15
-
-
-def near(expected, rel=1e-6):
-    """Relative match only: pytest's default absolute 1e-12 would swallow ps, fF and fJ."""
-    return pytest.approx(expected, rel=rel, abs=1e-30)
 
 
 # ----------------------------------------------------------------------------
@@ -340,20 +336,9 @@ def test_tables_read_back(switched):
 # where no interpolation blurs the figure
 def test_opensta_reads_the_arc(switched):
     folder, _, _, text = switched
-    sta = shutil.which("sta")
-    assert sta is not None, "OpenSTA (sta) is not on PATH"
     slew, load = GRID.slews[2], GRID.loads[2]
-    (folder / "hand.lib").write_text(text)
-    (folder / "top.v").write_text("module top (in, out);\n  input in;\n  output out;\n"
-                                  f"  {CELL} u1 (.A(in), .X(out));\nendmodule\n")
-    (folder / "arc.tcl").write_text("\n".join([
-        "read_liberty hand.lib", "read_verilog top.v", "link_design top",
-        f"set_input_transition {slew / 1e-9:g} [get_ports in]", f"set_load {load / 1e-12:g} [get_ports out]",
-        "report_dcalc -from u1/A -to u1/X -digits 6", ""]))
-    done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "arc.tcl"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output
-    assert not re.search(r"(?i)warning|error", output), output
+    output = dcalc(folder, text, CELL, "X", (f"set_input_transition {slew / 1e-9:g} [get_ports in]",
+                                              f"set_load {load / 1e-12:g} [get_ports out]"))
     assert "Arc sense: positive_unate" in output and "Arc type: combinational" in output
     found = {}
     for edge, mark in (("rise", r"\^"), ("fall", "v")):

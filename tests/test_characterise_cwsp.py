@@ -13,6 +13,8 @@ from imsep.characterise import config, cwsp, decks, liberty
 from imsep.characterise.decks import EDGE, Point
 from imsep.characterise.runner import Wave
 
+from approx import near
+
 HAND  = Path(__file__).resolve().parent / "cases" / "hand"
 GRID  = config.load_grid()
 TT    = config.load_corners()["tt"]
@@ -21,11 +23,6 @@ CELL  = "hand_held"
 SHAPE = (len(GRID.slews), len(GRID.loads))
 PS    = 1e-12
 FF    = 1e-15
-
-
-def near(expected, rel=1e-6):
-    """Relative match only: pytest's default absolute 1e-12 would swallow ps, fF and fJ."""
-    return pytest.approx(expected, rel=rel, abs=1e-30)
 
 
 # ----------------------------------------------------------------------------

@@ -2,9 +2,6 @@
 # test_liberty_read.py     Liberty reader and a writer round trip
 # ----------------------------------------------------------------------------
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +9,8 @@ import pytest
 
 from imsep.characterise import config, liberty
 from imsep.characterise.liberty import Group, LibertyError, read
+
+from opensta import dcalc
 
 CASES = Path(__file__).resolve().parent / "cases" / "characterise"
 SMALL = (CASES / "small.lib").read_text()
@@ -169,23 +168,12 @@ def test_round_trip_capacitance_and_leakage(written):
 # OpenSTA must take the statetable and the negative-unate arc without a
 # warning, with A rising to Y falling
 def test_opensta_reads_the_held_cell(written, grid, corner, tmp_path):
-    sta = shutil.which("sta")
-    assert sta is not None, "OpenSTA (sta) is not on PATH"
     library, _, _ = written
     output = liberty.Pin("Y", "output", None, state_function="IQ")
     output.timings.append(liberty.Timing("A", "combinational", "negative_unate", {
         kind: liberty.Table(np.full((len(grid.slews), len(grid.loads)), 30e-12))
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}))
-    (tmp_path / "held.lib").write_text(liberty.library(corner, grid, [held_cell(output)]))
-    (tmp_path / "top.v").write_text("module top (in, out);\n  input in;\n  output out;\n"
-                                    "  small_cwsp u1 (.A(in), .Y(out));\nendmodule\n")
-    (tmp_path / "arc.tcl").write_text("\n".join([
-        "read_liberty held.lib", "read_verilog top.v", "link_design top",
-        "report_dcalc -from u1/A -to u1/Y -digits 6", ""]))
-    done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", "arc.tcl"], cwd=tmp_path, capture_output=True, text=True)
-    found = done.stdout + done.stderr
-    assert done.returncode == 0, found
-    assert not re.search(r"(?i)warning|error", found), found
+    found = dcalc(tmp_path, liberty.library(corner, grid, [held_cell(output)]), "small_cwsp", "Y")
     assert "Arc sense: negative_unate" in found and "Arc type: combinational" in found
     assert "A ^ -> Y v" in found and "A v -> Y ^" in found
 

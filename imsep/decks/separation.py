@@ -65,7 +65,6 @@ class Drain:
     polarity: str
     shape: db.Region
     net: str | None
-    origin: str
 
 
 def drains(found: extraction.Extraction) -> list[Drain]:
@@ -84,7 +83,7 @@ def drains(found: extraction.Extraction) -> list[Drain]:
             for polarity in POLARITY:
                 shapes = l2n.shapes_of_net(net, found.region(polarity), False, trans)
                 if not shapes.is_empty():
-                    result.append(Drain(polarity, shapes, name, f"{circuit.name}/{net.expanded_name()}"))
+                    result.append(Drain(polarity, shapes, name))
 
         for subcircuit in circuit.each_subcircuit():
             child = subcircuit.circuit_ref()
