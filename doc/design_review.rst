@@ -365,6 +365,13 @@ The cases are listed in the following table.
        shape past the side, and the template is passed to every check.
      - ``test_layout_fault``, ``test_single_fault`` and
        ``test_template_option`` in ``tests/test_deck_structure.py``.
+   * - H10
+     - With ``sg13g2_inv_1`` driving the D net, a strike gives a glitch
+       wider than delta and CW is not held.
+     - high
+     - ``sg13g2_inv_2`` or larger drives it (notes of ``imsep_dly_1``,
+       Section 1).
+     - No bench. The block's drivers come with ``plan:block:rtl``.
    * - U1
      - The ``logic`` items of ``imsep_cwsp_2`` could never pass while the
        views said that Y floats with A and AD apart. The check pulls Y, and

@@ -41,9 +41,9 @@ The build steps are given in the following table. The committed views are copies
 
 The characteriser simulates the netlist that `signoff extract` writes, with the kit's models loaded as `signoff` loads them, at the tt and ss corners of the locked limits. The grids and thresholds are in `spec/characterisation.toml`: 5 input slews by 5 loads, delays at 50% and slews from 20% to 80% of the swing. The input edge is a straight ramp, which each Liberty file states as its default `normalized_driver_waveform`. Each ngspice process runs one arc's points in its own folder under build/characterise/, on one thread, and the processes are spread over `nproc` workers. A measurement that fails stops the build and names the cell, the arc and the corner. The characteriser prints its run count and wall time for each corner.
 
-The CWSP element is a C-element without a keeper: Y = !A while A and AD agree, and Y keeps its value while they differ, on the charge of its MOS capacitors. Its Liberty states that with a `statetable ("A AD", "IQ")` (L L gives H, H H gives L, L H and H L keep the state) and `state_function : "IQ"` on Y, and its Verilog model holds Y likewise. The arcs from A and from AD to Y are combinational and negative unate. Each run starts with Y pulled to the other rail, after the inputs have walked there from both low, because the inner node of the off stack keeps the charge of that walk, which moves the delay (case H2 of the design review). Y carries no capacitance in the Liberty, because its own load, capacitors included, is in its tables, as for any driven output. Runs with A and AD apart check the held state instead: the build fails if the source that moves Y still draws more than 10 uA at the end of the run, because Y would then be driven. Leakage with A and AD apart is taken with Y left at its DC operating point, where its leakage currents balance, because a held Y drifts there within about 100 us (a few nA into 0.15 pF). Internal energy is the supply's energy less leakage, less the load's C V2 on a rising output. The buffer `imsep_dly_1` has one combinational arc from A to X (positive unate) over the same grid, and leakage in both input states. Its X pin carries no capacitance of its own, because a driven output's load is in its tables. Constraints by bisection are not built yet, because no cell so far is clocked. `make report-lib` writes `reports/characterise.md`, which sets the figures beside the kit's `sg13g2_inv_1`, `sg13g2_inv_2` and `sg13g2_dlygate4sd3_1`.
+The CWSP element is a C-element without a keeper: Y = !A while A and AD agree, and Y keeps its value while they differ, on the charge of its MOS capacitors. Its Liberty states that with a `statetable ("A AD", "IQ")` (L L gives H, H H gives L, L H and H L keep the state) and `state_function : "IQ"` on Y, and its Verilog model holds Y likewise. The arcs from A and from AD to Y are combinational and negative unate. Each run starts with Y pulled to the other rail, after the inputs have walked there from both low, because the inner node of the off stack keeps the charge of that walk, which moves the delay (case H2 of the design review). The tables hold for that start. In use Y is not pulled, and the edge of the first input leaves a held Y beyond its rail, so a falling Y is slower than the tables, beyond 5% or 2 ps at the smallest input slews and loads. Y carries no capacitance in the Liberty, because its own load, capacitors included, is in its tables, as for any driven output. Runs with A and AD apart check the held state instead: the build fails if the source that moves Y still draws more than 10 uA at the end of the run, because Y would then be driven. Leakage with A and AD apart is taken with Y left at its DC operating point, where its leakage currents balance, because a held Y drifts there within about 100 us (a few nA into 0.15 pF). Internal energy is the supply's energy less leakage, less the load's C V2 on a rising output. The buffer `imsep_dly_1` has one combinational arc from A to X (positive unate) over the same grid, and leakage in both input states. Its X pin carries no capacitance of its own, because a driven output's load is in its tables. Constraints by bisection are not built yet, because no cell so far is clocked. `make report-lib` writes `reports/characterise.md`, which sets the figures beside the kit's `sg13g2_inv_1`, `sg13g2_inv_2` and `sg13g2_dlygate4sd3_1`.
 
-The `delta` bench (`benches/delta.sh`, run by `signoff` as a [[bench]] command on the extracted netlists at tt and ss) strikes the output of `sg13g2_inv_1` loaded by one `sg13g2_inv_1` with the design charge in both states, and measures the delay of `imsep_dly_1` driven by `sg13g2_inv_4` and loaded as in the protected assembly. Its figures are the `delta_cover` and `delta_excess` rows of the specification. The `cwsp_hold` bench (`benches/cwsp_hold.sh`) drives both CWSP elements the same way, with a glitch on A as wide as the delay of its leading edge through `imsep_dly_1`, and gives the droop of Y for the `cwsp_hold_1` and `cwsp_hold_2` rows. `make probe-hold` runs that measurement with MOS capacitors added on Y and writes `reports/probe_hold.md`.
+The `delta` bench (`benches/delta.sh`, run by `signoff` as a [[bench]] command on the extracted netlists at tt and ss) strikes the output of `sg13g2_inv_1` loaded by one `sg13g2_inv_1` with the design charge in both states, and measures the delay of `imsep_dly_1` driven by `sg13g2_inv_4` and loaded as in the protected assembly (the driver that the assembly's D net needs is given in the notes of imsep_dly_1, Section 1). Its figures are the `delta_cover` and `delta_excess` rows of the specification. The `cwsp_hold` bench (`benches/cwsp_hold.sh`) drives both CWSP elements the same way, with a glitch on A as wide as the delay of its leading edge through `imsep_dly_1`, and gives the droop of Y for the `cwsp_hold_1` and `cwsp_hold_2` rows. `make probe-hold` runs that measurement with MOS capacitors added on Y and writes `reports/probe_hold.md`.
 
 ## 4. Hardening decks
 

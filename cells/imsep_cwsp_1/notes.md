@@ -10,13 +10,13 @@ imsep_cwsp_1 must never drive CW of a protected flip-flop assembly. Its driven Y
 
 The pins are listed in the following table.
 
-| Pin | Direction         | Function                        |
-|-----|-------------------|---------------------------------|
-| A   | input             | data, gates the outer devices   |
-| AD  | input             | delayed data, gates the devices at Y |
-| Y   | output, tristate  | !A when A = AD, otherwise held  |
-| VDD | power             | Metal1 rail at y = 3.78 um      |
-| VSS | ground            | Metal1 rail at y = 0            |
+| Pin | Direction | Function                             |
+|-----|-----------|--------------------------------------|
+| A   | input     | data, gates the outer devices        |
+| AD  | input     | delayed data, gates the devices at Y |
+| Y   | output    | !A when A = AD, otherwise held       |
+| VDD | power     | Metal1 rail at y = 3.78 um           |
+| VSS | ground    | Metal1 rail at y = 0                 |
 
 ## 3. Devices and layout
 

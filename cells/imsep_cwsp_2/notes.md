@@ -6,13 +6,13 @@ imsep_cwsp_2 is the inverter-type CWSP element at drive 2. The pull-up is a PMOS
 
 The pins are listed in the following table.
 
-| Pin | Direction         | Function                        |
-|-----|-------------------|---------------------------------|
-| A   | input             | data, gates the outer devices   |
-| AD  | input             | delayed data, gates the devices at Y |
-| Y   | output, tristate  | !A when A = AD, otherwise held  |
-| VDD | power             | Metal1 rail at y = 3.78 um      |
-| VSS | ground            | Metal1 rail at y = 0            |
+| Pin | Direction | Function                             |
+|-----|-----------|--------------------------------------|
+| A   | input     | data, gates the outer devices        |
+| AD  | input     | delayed data, gates the devices at Y |
+| Y   | output    | !A when A = AD, otherwise held       |
+| VDD | power     | Metal1 rail at y = 3.78 um           |
+| VSS | ground    | Metal1 rail at y = 0                 |
 
 ## 2. Devices and layout
 

@@ -4,7 +4,7 @@ imsep_dly_1 gives delta, the delay between P* and P in the protected flip-flop a
 
 ## 1. Use
 
-In the assembly, the P* inverter drives the A pin of imsep_cwsp_2 and the A pin of imsep_dly_1, and X of imsep_dly_1 drives the AD pin of the same element. The P* inverter is the kit's `sg13g2_inv_4`, and every bench that involves delta uses it with this load. The pin capacitances of the assembly, from the Liberty files of `reports/characterise.md` (Section 5), are given in the following table.
+In the assembly, the P* inverter drives the A pin of imsep_cwsp_2 and the A pin of imsep_dly_1, and X of imsep_dly_1 drives the AD pin of the same element. The P* inverter is the kit's `sg13g2_inv_4`, and every bench that involves delta uses it with this load. The D net, which carries the P* inverter and the D pin of imsep_rdff_1, must be driven by `sg13g2_inv_2` or a larger inverter. With `sg13g2_inv_1` on that net, a strike of the design charge on it makes a glitch wider than delta at tt, and CW is not held. The pin capacitances of the assembly, from the Liberty files of `reports/characterise.md` (Section 5), are given in the following table.
 
 | Pin                | Driven by    | tt (fF) | ss (fF) |
 |--------------------|--------------|---------|---------|
