@@ -371,7 +371,8 @@ The cases are listed in the following table.
      - high
      - ``sg13g2_inv_2`` or larger drives it (notes of ``imsep_dly_1``,
        Section 1).
-     - No bench. The block's drivers come with ``plan:block:rtl``.
+     - No bench. The block check is open as
+       ``plan:block:assembly_check``.
    * - U1
      - The ``logic`` items of ``imsep_cwsp_2`` could never pass while the
        views said that Y floats with A and AD apart. The check pulls Y, and
