@@ -369,8 +369,7 @@ The cases are listed in the following table.
      - With ``sg13g2_inv_1`` driving the D net, a strike gives a glitch
        wider than delta and CW is not held.
      - high
-     - ``sg13g2_inv_2`` or larger drives it (notes of ``imsep_dly_1``,
-       Section 1).
+     - The notes of ``imsep_dly_1``, Section 1, set the driver.
      - No bench. The block check is open as
        ``plan:block:assembly_check``.
    * - U1
